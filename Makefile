@@ -1,0 +1,28 @@
+# arnica-slew build
+CELLS := bias amplifier detector boost
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
+
+.PHONY: all netlists sim test signoff clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# xschem wants a ~/.xschem folder, which a clean home lacks
+build/netlist/%.spice: cells/%.sch xschemrc
+	@mkdir -p $(@D) $(HOME)/.xschem
+	$(XSCHEM) -o $(@D) -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $*"; rm -f $@; exit 1; }
+
+sim: netlists
+	signoff sim signoff/arnica_slew.toml track --corner tt
+
+signoff: netlists
+	signoff run signoff/arnica_slew.toml
+
+test:
+	tclsh tests/run.tcl
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,8 @@
+* supplies, bias reference and source impedance shared by the buffer benches
+vdd vdd 0 {vdd}
+vboost vdd_boost 0 {vdd}
+vboost_return vss_boost 0 0
+iref vdd ibias 10u
+rref vdd ibias 5meg
+ven en 0 {vdd}
+rsource source inp 5k
