@@ -69,7 +69,7 @@ C {lab_pin.sym} 1060 -210 0 1 {name=l10 lab=vss}
 C {lab_pin.sym} 1020 -240 0 0 {name=l11 lab=en_n}
 C {lab_pin.sym} 1060 -240 0 1 {name=l12 lab=vss}
 T {holds vbn at vss when disabled} 1080 -200 0 0 0.22 0.22 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1460 -240 0 0 {name=MOFFI
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1460 -240 0 0 {name=MOFFI
 W=4
 L=0.5
 nf=1
@@ -80,14 +80,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
+model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 1480 -270 0 1 {name=l13 lab=ibias}
-C {lab_pin.sym} 1480 -210 0 1 {name=l14 lab=vss}
-C {lab_pin.sym} 1440 -240 0 0 {name=l15 lab=en_n}
-C {lab_pin.sym} 1480 -240 0 1 {name=l16 lab=vss}
-T {sinks the reference when disabled} 1500 -200 0 0 0.22 0.22 {}
+C {lab_pin.sym} 1480 -270 0 1 {name=l13 lab=vdd}
+C {lab_pin.sym} 1480 -210 0 1 {name=l14 lab=ibias}
+C {lab_pin.sym} 1440 -240 0 0 {name=l15 lab=en}
+C {lab_pin.sym} 1480 -240 0 1 {name=l16 lab=vdd}
+T {returns the reference to vdd when disabled, so it stops drawing} 1500 -200 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 -40 0 0 {name=MSINK
 W=10
 L=8
