@@ -3,9 +3,12 @@ CELLS := bias amplifier detector boost
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists sim test signoff clean
+.PHONY: all install netlists sim test signoff clean
 
 all: netlists
+
+install:
+	bash tools/install.sh
 
 netlists: $(NETLISTS)
 
@@ -15,13 +18,13 @@ build/netlist/%.spice: cells/%.sch xschemrc
 	$(XSCHEM) -o $(@D) -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $*"; rm -f $@; exit 1; }
 
-sim: netlists
-	signoff sim signoff/arnica_slew.toml track --corner tt
+sim: install netlists
+	signoff sim signoff/arnica_slew.toml settle track --corner tt
 
 signoff: netlists
 	signoff run signoff/arnica_slew.toml
 
-test:
+test: install
 	tclsh tests/run.tcl
 
 clean:
