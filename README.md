@@ -1,0 +1,58 @@
+# arnica-slew
+
+arnica-slew is a gamma reference buffer for the lower half of an LCD gamma ladder (taps of 0.5 to 2.5 V), for a display power-management chip on SKY130 with g5v0d10v5 devices only. A PMOS-input two-stage Miller amplifier sets the accuracy. Beside it, a diode-loaded PMOS detector pair watches the same two inputs and feeds two current comparators whose PMOS mirrors are skewed by plus and minus delta against the detector tail. Inside the dead zone of 2*deltaI/gm both comparators rest against a rail and the push-pull boost pair is off, so the buffer idles near 250 uA. Outside it the boost pair carries the load current, so a 2 V step into a panel line settles in well under 1.5 us.
+
+```
+             +----------+  vbp, en_n
+ ibias ----->|  bias    |--------------+---------------------+
+ en -------->|          |              |                     |
+             +----------+              v                     v
+                              +-----------------+   +-----------------+  pull_up_n  +---------+
+ inp --------+--------------->|   amplifier     |   |    detector     |------------>|  boost  |
+             |                |  2-stage Miller |   | pair, diodes,   |  pull_down  |  pair   |
+             +--------------->|  Rz + Cc        |   | two comparators |------------>|         |
+ fb  --------+----------------|                 |   |                 |             |         |
+             |                +--------+--------+   +-----------------+             +----+----+
+             |                         | out                                             |
+             +-------------------------+-------------------------------------------------+--> out
+```
+
+The four leaf cells are xschem schematics in cells/. The top level, `arnica_slew` in spice/arnica_slew.spice, is a hand-written SPICE subcircuit that wires them and carries the estimated wire loads between them.
+
+## Ports
+
+| Port | Direction | Range | Notes |
+|---|---|---|---|
+| vdd, vss | supply | 4.5 to 5.5 V | amplifier, bias, detector |
+| vdd_boost, vss_boost | supply | equal to vdd, vss | sources of the boost pair only; every NMOS body and substrate tap stays on vss |
+| ibias | input | 10 uA into the pin | from the chip's reference |
+| en | input | 0 or vdd | active high; low turns every current off and leaves out high-impedance |
+| inp | input | 0.5 to 2.5 V | tap voltage |
+| fb | input | equal to out | feedback, tied to out at the pin |
+| out | output | 0.5 to 2.5 V | 200 Ohm in series with 100 pF, plus 10 pF at the pin |
+
+## Results
+
+RESULTS
+
+## Use
+
+Two commands do all the set-up on a fresh machine of this kind. The first installs what is missing, netlists the schematics and simulates the buffer at tt (settle and track benches); the second runs the project's tests.
+
+    make sim
+    make test
+
+The project needs `signoff`, the sign-off command installed on the machine, together with xschem, ngspice and the sky130A kit under PDK_ROOT. `make signoff` runs `signoff run signoff/arnica_slew.toml`, which runs every bench at every corner and holds each figure to the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. While rows stand in signoff/pending its verdict is SIGNOFF OPEN.
+
+CI (.ci/run) installs what it uses, builds the netlists from source, runs `signoff run` on each configuration in signoff/, prints the open items and runs `make test`.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| cells/ | leaf cells as xschem schematics: bias, amplifier, detector, boost |
+| spice/ | the top level |
+| benches/ | ngspice decks, one for each bench of signoff/arnica_slew.toml, with shared measurement fragments in benches/measure/ |
+| signoff/ | the configuration, the copied locked limits and the list of open items |
+| tests/ | tests of the measurement fragments on signals with known answers |
+| doc/ | the design review table, the layout plan and one note for each design failure met |
