@@ -13,9 +13,9 @@ C {opin.sym} -120 -180 0 0 {name=p5 lab=out}
 C {ipin.sym} -120 -150 0 0 {name=p6 lab=vbp}
 C {ipin.sym} -120 -120 0 0 {name=p7 lab=en_n}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 -240 0 0 {name=MTAIL
-W=88
+W=104
 L=8
-nf=22
+nf=26
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -30,10 +30,10 @@ C {lab_pin.sym} 220 -270 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 220 -210 0 1 {name=l2 lab=tail}
 C {lab_pin.sym} 180 -240 0 0 {name=l3 lab=vbp}
 C {lab_pin.sym} 220 -240 0 1 {name=l4 lab=vdd}
-T {22 units, 20 uA: 4 V/us into Cc} 240 -200 0 0 0.22 0.22 {}
+T {26 units, 24 uA: 4.6 V/us into Cc} 240 -200 0 0 0.22 0.22 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 620 -240 0 0 {name=M1
-W=26
-L=6.5
+W=52
+L=11
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -49,10 +49,10 @@ C {lab_pin.sym} 640 -270 0 1 {name=l5 lab=tail}
 C {lab_pin.sym} 640 -210 0 1 {name=l6 lab=d1}
 C {lab_pin.sym} 600 -240 0 0 {name=l7 lab=fb}
 C {lab_pin.sym} 640 -240 0 1 {name=l8 lab=tail}
-T {169 um2 a side, 3 sigma near 4 mV; well on tail for headroom} 660 -200 0 0 0.22 0.22 {}
+T {572 um2 a side, 3 sigma near 2 mV; W/L 4.7 keeps tail headroom; well on tail} 660 -200 0 0 0.22 0.22 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1040 -240 0 0 {name=M2
-W=26
-L=6.5
+W=52
+L=11
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -70,8 +70,8 @@ C {lab_pin.sym} 1020 -240 0 0 {name=l11 lab=inp}
 C {lab_pin.sym} 1060 -240 0 1 {name=l12 lab=tail}
 T {pair, inp side} 1080 -200 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1460 -240 0 0 {name=M3
-W=32
-L=8
+W=24
+L=16
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -87,10 +87,10 @@ C {lab_pin.sym} 1480 -270 0 1 {name=l13 lab=d1}
 C {lab_pin.sym} 1480 -210 0 1 {name=l14 lab=vss}
 C {lab_pin.sym} 1440 -240 0 0 {name=l15 lab=d1}
 C {lab_pin.sym} 1480 -240 0 1 {name=l16 lab=vss}
-T {256 um2; Vgs near M5's, so little systematic offset} 1500 -200 0 0 0.22 0.22 {}
+T {384 um2 at W/L 1.5: gm under the pair's, so its mismatch adds little} 1500 -200 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 -40 0 0 {name=M4
-W=32
-L=8
+W=24
+L=16
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -146,14 +146,14 @@ C {lab_pin.sym} 1020 -40 0 0 {name=l27 lab=vbp}
 C {lab_pin.sym} 1060 -40 0 1 {name=l28 lab=vdd}
 T {165 units, 150 uA class-A pull-up} 1080 0 0 0 0.22 0.22 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 1460 -40 0 0 {name=RZ
-L=2
+L=28
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1460 -70 0 1 {name=l29 lab=gate}
 C {lab_pin.sym} 1460 -10 0 1 {name=l30 lab=zero}
 C {lab_pin.sym} 1440 -40 0 0 {name=l31 lab=vss}
-T {nulling resistor; 1.41 um wide, since a 0.35 um head alone is 717 Ohm} 1500 0 0 0 0.22 0.22 {}
+T {6.7 kOhm: zero near 5 MHz offsets the full load's output pole; 1.41 um wide, since a 0.35 um head alone is 717 Ohm} 1500 0 0 0 0.22 0.22 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 160 0 0 {name=CC1 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 130 0 1 {name=l32 lab=zero}
 C {lab_pin.sym} 200 190 0 1 {name=l33 lab=out}
