@@ -20,7 +20,7 @@ proc figures {text} {
 }
 
 proc failed {text} {
-  return [regexp -line {(?i)^\s*error\M|failed!?\s*$|no such vector|simulation interrupted} $text]
+  return [regexp -line {(?i)^\s*error\M|failed!?\s*$|no such vector|is not available or has zero length|simulation interrupted} $text]
 }
 
 set passed 0
