@@ -3,7 +3,7 @@ CELLS := bias amplifier detector boost
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all install netlists sim test signoff clean
+.PHONY: all install netlists sim test signoff crossings clean
 
 all: netlists
 
@@ -23,6 +23,10 @@ sim: install netlists
 
 signoff: netlists
 	signoff run signoff/arnica_slew.toml
+
+# corner crossings that CI does not run, recorded in doc/crossings.md
+crossings: install netlists
+	signoff sim signoff/crossings/arnica_slew_crossings.toml settle loop charge track track_pin startup deadzone --out build/signoff/crossings
 
 test: install
 	tclsh tests/run.tcl
