@@ -16,7 +16,7 @@ C {opin.sym} -120 -90 0 0 {name=p8 lab=pull_down}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 -240 0 0 {name=M4
 W=88
 L=8
-nf=22
+nf=44
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -31,11 +31,11 @@ C {lab_pin.sym} 220 -270 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 220 -210 0 1 {name=l2 lab=tail}
 C {lab_pin.sym} 180 -240 0 0 {name=l3 lab=vbp}
 C {lab_pin.sym} 220 -240 0 1 {name=l4 lab=vdd}
-T {22 units: 20 uA, the reference of the skew} 240 -200 0 0 0.22 0.22 {}
+T {44 units of 2/8, 24 uA; small units move delta in 12 mV steps} 240 -200 0 0 0.22 0.22 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 620 -240 0 0 {name=M5
-W=40
+W=80
 L=8
-nf=2
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -50,11 +50,11 @@ C {lab_pin.sym} 640 -270 0 1 {name=l5 lab=tail}
 C {lab_pin.sym} 640 -210 0 1 {name=l6 lab=d7}
 C {lab_pin.sym} 600 -240 0 0 {name=l7 lab=inp}
 C {lab_pin.sym} 640 -240 0 1 {name=l8 lab=tail}
-T {gm near 60 uS at 10 uA sets the dead zone} 660 -200 0 0 0.22 0.22 {}
+T {gm near 90 uS sets the dead zone, and 640 um2 keeps its offset small} 660 -200 0 0 0.22 0.22 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1040 -240 0 0 {name=M6
-W=40
+W=80
 L=8
-nf=2
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -71,8 +71,8 @@ C {lab_pin.sym} 1020 -240 0 0 {name=l11 lab=fb}
 C {lab_pin.sym} 1060 -240 0 1 {name=l12 lab=tail}
 T {pair, fb side} 1080 -200 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1460 -240 0 0 {name=M7
-W=10
-L=8
+W=15
+L=12
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -88,10 +88,10 @@ C {lab_pin.sym} 1480 -270 0 1 {name=l13 lab=d7}
 C {lab_pin.sym} 1480 -210 0 1 {name=l14 lab=vss}
 C {lab_pin.sym} 1440 -240 0 0 {name=l15 lab=d7}
 C {lab_pin.sym} 1480 -240 0 1 {name=l16 lab=vss}
-T {inp-side diode} 1500 -200 0 0 0.22 0.22 {}
+T {inp-side diode, as M8} 1500 -200 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 -40 0 0 {name=M8
-W=10
-L=8
+W=15
+L=12
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -107,10 +107,10 @@ C {lab_pin.sym} 220 -70 0 1 {name=l17 lab=d8}
 C {lab_pin.sym} 220 -10 0 1 {name=l18 lab=vss}
 C {lab_pin.sym} 180 -40 0 0 {name=l19 lab=d8}
 C {lab_pin.sym} 220 -40 0 1 {name=l20 lab=vss}
-T {fb-side diode, mirrored by both comparators} 240 0 0 0 0.22 0.22 {}
+T {fb-side diode; L = 12 cuts the error of M9 near vdd by a third} 240 0 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 620 -40 0 0 {name=M9
-W=10
-L=8
+W=15
+L=12
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -128,9 +128,9 @@ C {lab_pin.sym} 600 -40 0 0 {name=l23 lab=d8}
 C {lab_pin.sym} 640 -40 0 1 {name=l24 lab=vss}
 T {1:1 with M8} 660 0 0 0 0.22 0.22 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1040 -40 0 0 {name=M10
-W=52
+W=54
 L=8
-nf=13
+nf=27
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -145,10 +145,10 @@ C {lab_pin.sym} 1060 -70 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} 1060 -10 0 1 {name=l26 lab=pull_up_n}
 C {lab_pin.sym} 1020 -40 0 0 {name=l27 lab=vbp}
 C {lab_pin.sym} 1060 -40 0 1 {name=l28 lab=vdd}
-T {13 units: I/2 + 1.8 uA} 1080 0 0 0 0.22 0.22 {}
+T {27 units: I/2 + 5 units, sized at vin = 0.5 V and ff_cold} 1080 0 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1460 -40 0 0 {name=M11
-W=10
-L=8
+W=15
+L=12
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -166,9 +166,9 @@ C {lab_pin.sym} 1440 -40 0 0 {name=l31 lab=d8}
 C {lab_pin.sym} 1480 -40 0 1 {name=l32 lab=vss}
 T {1:1 with M8} 1500 0 0 0 0.22 0.22 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 160 0 0 {name=M12
-W=36
+W=34
 L=8
-nf=9
+nf=17
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -183,7 +183,7 @@ C {lab_pin.sym} 220 130 0 1 {name=l33 lab=vdd}
 C {lab_pin.sym} 220 190 0 1 {name=l34 lab=pull_down}
 C {lab_pin.sym} 180 160 0 0 {name=l35 lab=vbp}
 C {lab_pin.sym} 220 160 0 1 {name=l36 lab=vdd}
-T {9 units: I/2 - 1.8 uA} 240 200 0 0 0.22 0.22 {}
+T {17 units: I/2 - 5 units, sized at vin = 2.5 V} 240 200 0 0 0.22 0.22 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 620 160 0 0 {name=MDP
 W=5
 L=1
