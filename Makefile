@@ -26,7 +26,7 @@ signoff: netlists
 
 # corner crossings that CI does not run, recorded in doc/crossings.md
 crossings: install netlists
-	signoff sim signoff/crossings/arnica_slew_crossings.toml settle loop charge track track_pin startup deadzone --out build/signoff/crossings
+	signoff sim signoff/crossings/arnica_slew_crossings.toml settle loop charge track track_pin startup deadzone rest --out build/signoff/crossings
 
 test: install
 	tclsh tests/run.tcl
