@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read before any design work by reviewers who had no part in it and who had only the specification and the plan. Each finding below is a case that fails in the plan as first written. The table keeps the case, how serious it is, what was done, and the run that now covers it. A second reading of the plan and the specification later added case S1. Figures are from the schematic (leaf cells with estimated wire loads) in ``signoff sim`` runs at the named corners, unless the row says otherwise.
+The plan was read before any design work by reviewers who had no part in it and who had only the specification and the plan. Each finding below is a case that fails in the plan as first written. The table keeps the case, how serious it is, what was done, and the run that now covers it. A second reading of the plan and the specification later added case S1. Figures are from the schematic (leaf cells with estimated wire loads), from the run of ``signoff run signoff/arnica_slew.toml`` on 2026-12-22 that .ci/run makes, unless the row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -16,12 +16,12 @@ The plan was read before any design work by reviewers who had no part in it and 
      - 2.5 to 0.5 V step into the full load with a 1 mA pull-down boost. The boost drives the pin at twice the Miller slew, Cc drags the second-stage gate to vss and cuts it off, and the output hangs about 80 mV above the tap while only the first stage's small-signal current recharges the gate. The fall takes 1.4 us at tt and about 1.8 us at ss_hot.
      - serious
      - Both boost devices are sized to the Miller slew. Simulation showed that the boost alone, not boost plus class-A current, must match CL times I_tail/Cc, because the second stage keeps sinking its own bias while it slews, so K is 50 on both sides rather than the planned 34 (doc/failures/boost-sizing.md).
-     - The settle bench prints the second-stage gate's lowest and highest excursion from rest during each step. At tt the gate moves by -230 mV on the rise and +238 mV on the fall, at ss_hot by -228 mV and +260 mV, so the second stage is never cut off; the fall settles in 0.62 us at tt and 0.80 us at ss_hot. The model row, which must reproduce this state, is not built yet.
+     - The settle bench prints the second-stage gate's lowest and highest excursion from rest during each step. At tt the gate moves by -227 mV on the rise and +221 mV on the fall, at ss_hot by -229 mV and +242 mV, so the second stage is never cut off; the fall settles in 0.70 us at tt and 0.88 us at ss_hot. The model row, which must reproduce this state, is not built yet.
    * - R2
      - With L = 4 um, channel-length modulation of M4, M10 and M12 removes 20 to 40% of deltaI at the ends of the input range, and the dead zone shrinks to 16 to 25 mV against about 20 mV of 3-sigma offset.
      - serious
      - M4 and M8 to M12 use L = 8 um or more, and delta is sized at the worst end of the range.
-     - DEADZONE
+     - The deadzone bench prints each half-width at common modes of 0.5, 1.5 and 2.5 V at every corner: 46 to 58 mV at tt, narrowest 35.6 mV at ff_cold on the pull-up side at 0.5 V, and at least 43.6 mV at ss_cold. NMOS output conductance fell from 3.4% to 1.8% of current over the input range when L went from 8 to 12 um, so M8, M9 and M11 are 15/12 um; longer PMOS did not help, so M4, M10 and M12 stay at L = 8 um (doc/failures/deadzone-narrow-ff-cold.md gives the sweep, which was run by hand). boost_at_rest, 20 samples at each input and corner: worst 0.018 uA at ss_hot.
    * - R3
      - The boost cell tied the pull-down NMOS body and its substrate taps to vss_boost, which the shared substrate shorts to vss, so LVS of the drawn buffer cannot match.
      - serious
@@ -31,7 +31,7 @@ The plan was read before any design work by reviewers who had no part in it and 
      - With 10 pF alone and K = 114 the pull-down boost loop crosses near 32 MHz, above the poles of the diode nodes, and no bench steps into 10 pF alone.
      - serious
      - K is 50, and a row of the project's own (function_pin) runs the track staircase into 10 pF alone at every corner.
-     - function_pin: worst error 1.8 mV at ss_hot, 1.0 to 1.8 mV over the four corners (limit 5 mV).
+     - function_pin: 1.0 to 1.8 mV over the four corners, worst at ss_hot (limit 5 mV).
    * - R5
      - The error budget counted the input pair alone. With a mirror load of equal area at high gm/Id, 3 sigma reaches 7 to 9.6 mV.
      - minor
@@ -41,22 +41,22 @@ The plan was read before any design work by reviewers who had no part in it and 
      - The plan placed the crossing charge and the narrowest dead zone at the wrong corners.
      - minor
      - Corner roles corrected: high Cc at the ss corners bounds the Miller slew and the charge, ff_cold bounds the dead zone.
-     - step_charge at every corner: worst 173 pC at ss_hot (limit 330 pC). Dead zone at ff_cold: DEADZONE_FF
+     - step_charge at every corner: worst 184 pC at ss_hot (limit 330 pC). Dead zone at ff_cold: narrowest half-width 35.6 mV, ratio 1.004 to 1.006
    * - R7
      - The locked rows imply about 370 bench runs, two thirds of them for boost_at_rest, and a 20 us transient at 1 ns would take 80 CPU-minutes for that row alone.
      - minor
      - The rest bench starts near rest and runs about 10 us with a step of 5 ns or more.
-     - CI time is recorded with each run of .ci/run.
+     - The whole of .ci/run took 42 s on 8 cores (about 5 CPU-minutes) on 2026-12-22; the 240 rest runs are part of it.
    * - R8
      - Tail headroom at vin = 2.5 V, 4.5 V, ss_cold is 0.39 V with the pair's n-well on vdd.
      - minor
      - The pair's n-well is tied to its common source.
-     - The offset bench prints the tail's source-drain voltage: 0.49 V at ss_cold with vin = 2.5 V, against a saturation voltage of about 0.25 V.
+     - The offset bench prints the tail's source-drain voltage: 1.09 V at tt and 0.49 V at ss_cold with vin = 2.5 V (the latter from a signoff sim run at ss_cold), against a saturation voltage of about 0.25 V.
    * - R9
      - A res_high_po nulling resistor near 500 Ohm cannot be 0.35 um wide, since one contact head alone is 717 Ohm.
      - minor
      - Rz is res_high_po at 1.41 um width, 28 um long (6.7 kOhm), which puts its zero near 5 MHz.
-     - phase_margin_full and phase_margin_pin at every corner: worst 63.1 and 81.6 degrees, both at ff_cold (limit 50).
+     - phase_margin_full and phase_margin_pin at every corner: worst 61.6 and 78.9 degrees, both at ff_cold (limit 50).
    * - S1
      - The rows that the specification states for extracted transistors (settling, phase margin, charge, quiescent current, the model) are judged in a configuration of kind models, on the schematic. Layout capacitance on the detector's diode nodes could stretch a fall from 1.4 to 1.6 us while sign-off stays green.
      - serious

@@ -33,7 +33,27 @@ The four leaf cells are xschem schematics in cells/. The top level, `arnica_slew
 
 ## Results
 
-RESULTS
+Every figure below comes from one run of `signoff run signoff/arnica_slew.toml` on 2026-12-22, the run that .ci/run makes, on the schematic: the xschem netlists of the leaf cells with junction areas and estimated wire loads. No layout is drawn yet, so no figure comes from an extracted layout, and the Verilog-A model is not built, so none comes from the model. Where a row is judged at several corners, the worst corner is named. Mismatch rows use the kit's mismatch models with fixed seeds.
+
+| Specification row | Limit | Typical (tt) | Worst | Where |
+|---|---|---|---|---|
+| Settling of a 0.5 to 2.5 V rising step, 5 mV | at most 1.5 us (stretch 1.0) | 0.69 us | 0.88 us | ss_hot |
+| Settling of the falling step, 5 mV | at most 1.5 us (stretch 1.0) | 0.70 us | 0.88 us | ss_hot |
+| Output error, mean plus and minus 3 sigma, 30 samples | within 8 mV (stretch 5) | -4.18 to +1.56 mV | -4.18 mV | tt, vin = 0.5 V |
+| Boost current at rest, 20 samples at each input | at most 10 uA | 0.001 uA | 0.018 uA | ss_hot |
+| Phase margin, full load | at least 50 deg | 64.4 deg | 61.6 deg | ff_cold |
+| Phase margin, 10 pF alone | at least 50 deg | 83.7 deg | 78.9 deg | ff_cold |
+| Supply charge of a rising step above quiescent | at most 330 pC | 170 pC | 184 pC | ss_hot |
+| Quiescent supply current, reference included | at most 500 uA, at tt | 252 to 259 uA | 259 uA | tt, vin = 0.5 V |
+| Dead zone over 2*deltaI/gm, both sides at 0.5, 1.5, 2.5 V | 0.8 to 1.2 | 1.004 to 1.007 | 1.008 | ss_cold |
+| Track staircase, error 1.5 us after each edge | at most 5 mV | 1.50 mV | 1.84 mV | ss_hot |
+| Start-up from the enable pin | at most 5 us | 2.54 us | 2.76 us | ss_cold |
+| Track staircase into 10 pF alone (the project's own row) | at most 5 mV | 1.49 mV | 1.81 mV | ss_hot |
+| Model against transistors on settling time | at most 15% | not built | | |
+
+The dead zone's half-widths are 46 to 58 mV at tt and at least 35.6 mV at every corner and input (deadzone bench, schematic, no mismatch). Three corner crossings that CI does not run are recorded in doc/crossings.md.
+
+What was not run: any extracted layout (none is drawn), the Verilog-A model and its sweep (not built), and the planted faults (not built). These stand in signoff/pending, so the verdict is SIGNOFF OPEN, not SIGNOFF PASS.
 
 ## Use
 
