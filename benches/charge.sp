@@ -3,9 +3,7 @@
 .include buffer.inc
 vin source 0 pwl(0 0.5 5u 0.5 5.01u 2.5 8u 2.5)
 xdut vdd 0 vdd_boost vss_boost ibias en inp out out arnica_slew
-rload out line 200
-cline line 0 100p
-cpin out 0 10p
+.include full_load.inc
 
 .control
 save v(out) i(vdd) i(vboost)

@@ -5,9 +5,7 @@
 
 vin source 0 {vin}
 xdut vdd 0 vdd_boost vss_boost ibias en inp out out arnica_slew
-rload out line 200
-cline line 0 100p
-cpin out 0 10p
+.include full_load.inc
 
 .control
 save v(out) v(inp) v(vdd) v(xdut.xamplifier.tail)

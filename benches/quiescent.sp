@@ -3,9 +3,7 @@
 .include buffer.inc
 vin source 0 {vin}
 xdut vdd 0 vdd_boost vss_boost ibias en inp out out arnica_slew
-rload out line 200
-cline line 0 100p
-cpin out 0 10p
+.include full_load.inc
 
 .control
 save v(vdd) v(out) v(inp) v(xdut.vbp) i(vdd) i(vboost)

@@ -3,9 +3,7 @@
 .include buffer.inc
 vin source 0 pwl(0 0.5 3u 0.5 3.01u 2.5 6u 2.5 6.01u 0.5 9u 0.5)
 xdut vdd 0 vdd_boost vss_boost ibias en inp out out arnica_slew
-rload out line 200
-cline line 0 100p
-cpin out 0 10p
+.include full_load.inc
 
 .control
 save v(out) v(xdut.xamplifier.gate)

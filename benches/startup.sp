@@ -3,9 +3,7 @@
 .include buffer.inc
 vin source 0 2.5
 xdut vdd 0 vdd_boost vss_boost ibias enable inp out out arnica_slew
-rload out line 200
-cline line 0 100p
-cpin out 0 10p
+.include full_load.inc
 
 * The enable edges drive their own node through 1 kOhm, so the en source of buffer.inc stays unloaded.
 venable enable_drive 0 pwl(0 0 2u 0 2.01u {vdd} 20u {vdd} 20.01u 0)
