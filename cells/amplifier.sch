@@ -129,7 +129,7 @@ T {gm2 near 2 mS puts the output pole near 3 MHz} 660 0 0 0 0.22 0.22 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1040 -40 0 0 {name=M6
 W=660
 L=8
-nf=33
+nf=165
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -29,7 +29,7 @@ C {lab_pin.sym} 220 -270 0 1 {name=l1 lab=vdd_boost}
 C {lab_pin.sym} 220 -210 0 1 {name=l2 lab=out}
 C {lab_pin.sym} 180 -240 0 0 {name=l3 lab=pull_up_n}
 C {lab_pin.sym} 220 -240 0 1 {name=l4 lab=vdd_boost}
-T {K = 50 on MDP: 0.4 mA, CL times the Miller slew} 240 -200 0 0 0.22 0.22 {}
+T {K = 50 on MDP: near 0.5 mA at full swing, CL times the Miller slew} 240 -200 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 620 -240 0 0 {name=MDOWN
 W=150
 L=1
