@@ -16,7 +16,7 @@ The plan was read before any design work by reviewers who had no part in it and 
      - 2.5 to 0.5 V step into the full load with a 1 mA pull-down boost. The boost drives the pin at twice the Miller slew, Cc drags the second-stage gate to vss and cuts it off, and the output hangs about 80 mV above the tap while only the first stage's small-signal current recharges the gate. The fall takes 1.4 us at tt and about 1.8 us at ss_hot.
      - serious
      - Both boost devices are sized to the Miller slew. Simulation showed that the boost alone, not boost plus class-A current, must match CL times I_tail/Cc, because the second stage keeps sinking its own bias while it slews, so K is 50 on both sides rather than the planned 34 (doc/failures/boost-sizing.md).
-     - The settle bench prints the second-stage gate's lowest and highest excursion from rest during each step. At tt the gate moves by -227 mV on the rise and +221 mV on the fall, at ss_hot by -229 mV and +242 mV, so the second stage is never cut off; the fall settles in 0.70 us at tt and 0.88 us at ss_hot. The model row, which must reproduce this state, is not built yet.
+     - The settle bench prints the second-stage gate's lowest and highest excursion from rest during each step. At tt the gate moves by -226 mV on the rise and +220 mV on the fall, at ss_hot by -229 mV and +242 mV, so the second stage is never cut off; the fall settles in 0.70 us at tt and 0.88 us at ss_hot. The model row, which must reproduce this state, is not built yet.
    * - R2
      - With L = 4 um, channel-length modulation of M4, M10 and M12 removes 20 to 40% of deltaI at the ends of the input range, and the dead zone shrinks to 16 to 25 mV against about 20 mV of 3-sigma offset.
      - serious
@@ -36,7 +36,7 @@ The plan was read before any design work by reviewers who had no part in it and 
      - The error budget counted the input pair alone. With a mirror load of equal area at high gm/Id, 3 sigma reaches 7 to 9.6 mV.
      - minor
      - The pair is 52/11 um and the load 24/16 um, so the load's gm is close to the pair's. The load's W/L is 1.5, not 0.5, because a lower W/L raised the systematic error and cost the pair drain headroom at 0.5 V.
-     - error row, 30 samples at tt: worst mean minus 3 sigma -4.18 mV at vin = 0.5 V (limit 8 mV; the 5 mV stretch is met too).
+     - error row, 30 samples at tt: worst mean minus 3 sigma -4.16 mV at vin = 0.5 V (limit 8 mV; the 5 mV stretch is met too).
    * - R6
      - The plan placed the crossing charge and the narrowest dead zone at the wrong corners.
      - minor
@@ -56,7 +56,7 @@ The plan was read before any design work by reviewers who had no part in it and 
      - A res_high_po nulling resistor near 500 Ohm cannot be 0.35 um wide, since one contact head alone is 717 Ohm.
      - minor
      - Rz is res_high_po at 1.41 um width, 28 um long (6.7 kOhm), which puts its zero near 5 MHz.
-     - phase_margin_full and phase_margin_pin at every corner: worst 61.6 and 78.9 degrees, both at ff_cold (limit 50).
+     - phase_margin_full and phase_margin_pin at every corner: worst 62.4 and 79.2 degrees, both at ff_cold (limit 50).
    * - S1
      - The rows that the specification states for extracted transistors (settling, phase margin, charge, quiescent current, the model) are judged in a configuration of kind models, on the schematic. Layout capacitance on the detector's diode nodes could stretch a fall from 1.4 to 1.6 us while sign-off stays green.
      - serious

@@ -37,18 +37,18 @@ Every figure below comes from one run of `signoff run signoff/arnica_slew.toml` 
 
 | Specification row | Limit | Typical (tt) | Worst | Where |
 |---|---|---|---|---|
-| Settling of a 0.5 to 2.5 V rising step, 5 mV | at most 1.5 us (stretch 1.0) | 0.69 us | 0.88 us | ss_hot |
+| Settling of a 0.5 to 2.5 V rising step, 5 mV | at most 1.5 us (stretch 1.0) | 0.70 us | 0.88 us | ss_hot |
 | Settling of the falling step, 5 mV | at most 1.5 us (stretch 1.0) | 0.70 us | 0.88 us | ss_hot |
-| Output error, mean plus and minus 3 sigma, 30 samples | within 8 mV (stretch 5) | -4.18 to +1.56 mV | -4.18 mV | tt, vin = 0.5 V |
+| Output error, mean plus and minus 3 sigma, 30 samples | within 8 mV (stretch 5) | -4.16 to +1.58 mV | -4.16 mV | tt, vin = 0.5 V |
 | Boost current at rest, 20 samples at each input | at most 10 uA | 0.001 uA | 0.018 uA | ss_hot |
-| Phase margin, full load | at least 50 deg | 64.4 deg | 61.6 deg | ff_cold |
-| Phase margin, 10 pF alone | at least 50 deg | 83.7 deg | 78.9 deg | ff_cold |
-| Supply charge of a rising step above quiescent | at most 330 pC | 170 pC | 184 pC | ss_hot |
-| Quiescent supply current, reference included | at most 500 uA, at tt | 252 to 259 uA | 259 uA | tt, vin = 0.5 V |
+| Phase margin, full load | at least 50 deg | 64.9 deg | 62.4 deg | ff_cold |
+| Phase margin, 10 pF alone | at least 50 deg | 83.9 deg | 79.2 deg | ff_cold |
+| Supply charge of a rising step above quiescent | at most 330 pC | 169 pC | 184 pC | ss_hot |
+| Quiescent supply current, reference included | at most 500 uA, at tt | 259 to 266 uA | 266 uA | tt, vin = 0.5 V |
 | Dead zone over 2*deltaI/gm, both sides at 0.5, 1.5, 2.5 V | 0.8 to 1.2 | 1.004 to 1.007 | 1.008 | ss_cold |
-| Track staircase, error 1.5 us after each edge | at most 5 mV | 1.50 mV | 1.84 mV | ss_hot |
-| Start-up from the enable pin | at most 5 us | 2.54 us | 2.76 us | ss_cold |
-| Track staircase into 10 pF alone (the project's own row) | at most 5 mV | 1.49 mV | 1.81 mV | ss_hot |
+| Track staircase, error 1.5 us after each edge | at most 5 mV | 1.48 mV | 1.82 mV | ss_hot |
+| Start-up from the enable pin | at most 5 us | 2.53 us | 2.74 us | ss_cold |
+| Track staircase into 10 pF alone (the project's own row) | at most 5 mV | 1.48 mV | 1.79 mV | ss_hot |
 | Model against transistors on settling time | at most 15% | not built | | |
 
 The dead zone's half-widths are 46 to 58 mV at tt and at least 35.6 mV at every corner and input (deadzone bench, schematic, no mismatch). Three corner crossings that CI does not run are recorded in doc/crossings.md.

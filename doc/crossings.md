@@ -4,14 +4,14 @@ CI runs the four locked corners. Three crossings that the specification's ranges
 
 | Row | ff_hot_low | tt_passives_high | tt_passives_low | Limit |
 |---|---|---|---|---|
-| settle rise (us) | 0.92 | 0.85 | 0.72 | at most 1.5 |
+| settle rise (us) | 0.76 | 0.85 | 0.71 | at most 1.5 |
 | settle fall (us) | 0.65 | 0.83 | 0.60 | at most 1.5 |
-| phase margin, full load (deg) | 56.2 | 70.1 | 58.4 | at least 50 |
-| phase margin, 10 pF alone (deg) | 76.4 | 89.6 | 77.3 | at least 50 |
-| step charge (pC) | 159 | 193 | 157 | at most 330 |
-| track, full load (mV) | 2.19 | 1.50 | 1.49 | at most 5 |
-| track, 10 pF alone (mV) | 2.18 | 1.48 | 1.49 | at most 5 |
-| start-up (us) | 2.50 | 2.51 | 2.53 | at most 5 |
+| phase margin, full load (deg) | 56.7 | 70.7 | 58.9 | at least 50 |
+| phase margin, 10 pF alone (deg) | 76.6 | 89.8 | 77.5 | at least 50 |
+| step charge (pC) | 158 | 193 | 156 | at most 330 |
+| track, full load (mV) | 2.16 | 1.48 | 1.47 | at most 5 |
+| track, 10 pF alone (mV) | 2.15 | 1.46 | 1.47 | at most 5 |
+| start-up (us) | 2.49 | 2.50 | 2.52 | at most 5 |
 | dead-zone ratio, worst of six | 0.994 to 1.008 | 1.004 to 1.007 | 1.004 to 1.007 | 0.8 to 1.2 |
 | boost current at rest, worst of three inputs (uA) | 0.048 | 0.0014 | 0.0014 | at most 10 |
 
