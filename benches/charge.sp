@@ -1,6 +1,7 @@
 * charge: supply charge above quiescent over 2 us after a 0.5 to 2.5 V rising step, full load
 .include ../spice/arnica_slew.spice
 .include buffer.inc
+ven en 0 {vdd}
 vin source 0 pwl(0 0.5 5u 0.5 5.01u 2.5 8u 2.5)
 xdut vdd 0 vdd_boost vss_boost ibias en inp out out arnica_slew
 .include full_load.inc

@@ -1,6 +1,7 @@
 * loop: unity-gain loop gain broken at fb, full load and 10 pF alone
 .include ../spice/arnica_slew.spice
 .include buffer.inc
+ven en 0 {vdd}
 
 * Both margins are lowest at the top of the tap range at every corner (by 0.1 to 0.3 degrees
 * against 0.5 and 1.5 V), so the loop is broken there.

@@ -1,6 +1,7 @@
 * offset: output error at {vin}, unity gain into the full load
 .include ../spice/arnica_slew.spice
 .include buffer.inc
+ven en 0 {vdd}
 .param vin=1.5
 
 vin source 0 {vin}

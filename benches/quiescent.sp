@@ -1,6 +1,7 @@
 * quiescent: all supply current at rest, unity gain, full load
 .include ../spice/arnica_slew.spice
 .include buffer.inc
+ven en 0 {vdd}
 vin source 0 {vin}
 xdut vdd 0 vdd_boost vss_boost ibias en inp out out arnica_slew
 .include full_load.inc

@@ -1,6 +1,7 @@
 * rest: boost supply currents with the buffer settled at the tap voltage
 .include ../spice/arnica_slew.spice
 .include buffer.inc
+ven en 0 {vdd}
 vin source 0 {vin}
 xdut vdd 0 vdd_boost vss_boost ibias en inp out out arnica_slew
 .include full_load.inc

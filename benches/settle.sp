@@ -1,6 +1,7 @@
 * settle: 0.5 to 2.5 V step and back into the full load
 .include ../spice/arnica_slew.spice
 .include buffer.inc
+ven en 0 {vdd}
 vin source 0 pwl(0 0.5 3u 0.5 3.01u 2.5 6u 2.5 6.01u 0.5 9u 0.5)
 xdut vdd 0 vdd_boost vss_boost ibias en inp out out arnica_slew
 .include full_load.inc

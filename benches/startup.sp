@@ -2,12 +2,12 @@
 .include ../spice/arnica_slew.spice
 .include buffer.inc
 vin source 0 2.5
-xdut vdd 0 vdd_boost vss_boost ibias enable inp out out arnica_slew
+xdut vdd 0 vdd_boost vss_boost ibias en inp out out arnica_slew
 .include full_load.inc
 
-* The enable edges drive their own node through 1 kOhm, so the en source of buffer.inc stays unloaded.
+* enable edges through 1 kOhm
 venable enable_drive 0 pwl(0 0 2u 0 2.01u {vdd} 20u {vdd} 20.01u 0)
-renable enable_drive enable 1k
+renable enable_drive en 1k
 
 * Out has no driver while disabled, so its level is set here instead of left to leakage.
 .ic v(out)=0 v(line)=0

@@ -1,6 +1,7 @@
 * track_pin: the staircase into 10 pF alone, boost mode without the series resistor
 .include ../spice/arnica_slew.spice
 .include buffer.inc
+ven en 0 {vdd}
 .include staircase.inc
 xdut vdd 0 vdd_boost vss_boost ibias en inp out out arnica_slew
 cpin out 0 10p

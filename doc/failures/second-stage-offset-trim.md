@@ -2,7 +2,7 @@
 
 ## What failed
 
-To cancel the systematic error of about -1.3 mV, the second-stage device M5 was made narrower and longer (140/2 and 100/3 in place of 200/1) so that its Vgs, which is the mirror output's drain voltage, would come up toward the diode's. The error did fall to -0.5 mV, but the full-load phase margin fell to 56 and 49 degrees at tt, and the rising step overshot by 9 and 18 mV.
+To cancel the systematic error of about -1.3 mV, the second-stage device M5 was made narrower and longer (140/2 and 100/3 in place of 200/1) so that its Vgs, which is the mirror output's drain voltage, would come up toward the diode's. The error did fall to -0.5 mV, but the full-load phase margin fell to 56 and 49 degrees at tt in the loop bench, and the rising step overshot by 9 and 18 mV.
 
 ## Cause
 
