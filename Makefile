@@ -2,10 +2,13 @@
 CELLS := bias amplifier detector boost
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
+DRAWN := boost
+LAYOUTS := $(DRAWN:%=build/gds/%.gds)
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all install netlists sim test signoff crossings clean
+.PHONY: all install netlists layout sim test signoff crossings clean
 
-all: netlists
+all: netlists layout
 
 install:
 	bash tools/install.sh
@@ -17,6 +20,15 @@ build/netlist/%.spice: cells/%.sch xschemrc
 	@mkdir -p $(@D) $(HOME)/.xschem
 	$(XSCHEM) -o $(@D) -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $*"; rm -f $@; exit 1; }
+
+layout: $(LAYOUTS)
+
+# Magic keeps a failed script's cells and writes no GDS, so a missing file is the failure.
+build/gds/%.gds: layout/%.tcl layout/draw.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	cd $(@D) && $(MAGIC) $(CURDIR)/$< < /dev/null > $*.log 2>&1
+	@test -s $@ || { echo "magic wrote no $@; see build/gds/$*.log"; exit 1; }
 
 sim: install netlists
 	signoff sim signoff/arnica_slew.toml settle track --corner tt
