@@ -1,0 +1,92 @@
+# bias: reference diode, 1:1 sink, vbp diode and enable switches
+source [file join [file dirname [info script]] draw.tcl]
+
+load bias
+snap internal
+
+# Devices sit in two rows around a channel of metal3 tracks, one a net. Each terminal
+# drops a metal2 strap from its strip or gate to its track or its supply rail.
+set gap 3.0
+set track_pitch 1.2
+set nets {ibias vbn en en_n vbp}
+
+proc strap {x y0 y1} {
+  via1 $x $y0
+  rect metal2 [expr {$x - 0.15}] [expr {min($y0, $y1) - 0.15}] [expr {$x + 0.15}] [expr {max($y0, $y1) + 0.15}]
+}
+
+proc to_net {x y net} {
+  global track rail
+  if {[info exists rail($net)]} {
+    strap $x $y $rail($net)
+  } else {
+    strap $x $y $track($net)
+    via2 $x $track($net)
+  }
+}
+
+# One device in its guard ring. strips lists the net of each source-drain strip; the gate
+# leaves through the li side of the ring that faces the channel, shifted by jog where the
+# strips stand too close for a strap beside them.
+proc mos {type name x y side w l nf strips gate body {jog 0}} {
+  lassign [device $type $name $x $y w $w l $l nf $nf guard 1 viagb 0 viagt 0 viagl 100 viagr 100] cx cy hx hy
+  set pitch [expr {$l + 0.29}]
+  set j 0
+  foreach net $strips {
+    to_net [expr {$cx + ($j - $nf / 2.0) * $pitch}] $cy $net
+    incr j
+  }
+  set first [expr {$cx - ($nf - 1) / 2.0 * $pitch}]
+  set last [expr {$cx + ($nf - 1) / 2.0 * $pitch}]
+  set bar [expr {$cy + $side * ($w / 2.0 + 0.21)}]
+  set out [expr {$cy + $side * ($hy + 0.6)}]
+  rect metal1 [expr {$first - 0.2}] $bar [expr {$last + 0.2}] [expr {$bar + $side * 0.18}]
+  rect metal1 [expr {$first - 0.2}] $bar [expr {$first + 0.2}] [expr {$out + $side * 0.15}]
+  set gx [expr {$first - $jog}]
+  rect metal1 $gx [expr {$out - 0.15}] [expr {$first + 0.2}] [expr {$out + 0.15}]
+  to_net $gx $out $gate
+  to_net [expr {$cx - $hx}] $cy $body
+  return [expr {$x + 2 * $hx}]
+}
+
+# rails and channel
+set rail(vss) -2.0
+set n_top 9.0
+for {set k 0} {$k < [llength $nets]} {incr k} {
+  set track([lindex $nets $k]) [expr {$n_top + 1.5 + $k * $track_pitch}]
+}
+set p_bottom [expr {$n_top + 3.0 + [llength $nets] * $track_pitch}]
+set rail(vdd) [expr {$p_bottom + 22.0}]
+
+# NMOS row: MREF and MSINK as one ABBA row of 5/8 fingers on a shared source
+set x 0
+set x [expr {$gap + [mos nfet_g5v0d10v5 xref $x 0 1 5 8 4 {ibias vss vbp vss ibias} vbn vss]}]
+set x [expr {$gap + [mos nfet_g5v0d10v5 xclose $x 0 1 4 0.5 1 {vbn ibias} en vss 1.2]}]
+set x [expr {$gap + [mos nfet_g5v0d10v5 xoffn $x 0 1 2 0.5 1 {vss vbn} en_n vss 1.2]}]
+set x [expr {$gap + [mos nfet_g5v0d10v5 xinvn $x 0 1 2 0.5 1 {vss en_n} en vss 1.2]}]
+set n_right $x
+
+# PMOS row: the vbp diode in 4/8 fingers like its mirrors, then its decoupling and the switches
+set x 0
+set x [expr {$gap + [mos pfet_g5v0d10v5 xpref $x $p_bottom -1 4 8 11 {vdd vbp vdd vbp vdd vbp vdd vbp vdd vbp vdd vbp} vbp vdd]}]
+set x [expr {$gap + [mos pfet_g5v0d10v5 xdecap $x $p_bottom -1 20 10 1 {vdd vdd} vbp vdd]}]
+set x [expr {$gap + [mos pfet_g5v0d10v5 xpoff $x $p_bottom -1 4 0.5 1 {vdd vbp} en vdd 1.2]}]
+set x [expr {$gap + [mos pfet_g5v0d10v5 xoffi $x $p_bottom -1 4 0.5 1 {vdd ibias} en vdd 1.2]}]
+set x [expr {$gap + [mos pfet_g5v0d10v5 xinvp $x $p_bottom -1 4 0.5 1 {vdd en_n} en vdd 1.2]}]
+set right [expr {max($x, $n_right)}]
+
+# rails, tracks and ports
+set left -3.0
+pin vss metal2 $left [expr {$rail(vss) - 1.0}] $right [expr {$rail(vss) + 1.0}]
+pin vdd metal2 $left [expr {$rail(vdd) - 1.0}] $right [expr {$rail(vdd) + 1.0}]
+foreach net $nets {
+  rect metal3 $left [expr {$track($net) - 0.25}] $right [expr {$track($net) + 0.25}]
+  pin $net metal3 $left [expr {$track($net) - 0.25}] [expr {$left + 1.0}] [expr {$track($net) + 0.25}]
+}
+
+select top cell
+drc check
+drc catchup
+puts "drc: [drc listall why]"
+gds write bias.gds
+quit -noprompt
