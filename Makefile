@@ -13,7 +13,7 @@ all: netlists layout
 install:
 	bash tools/install.sh
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/netlist/arnica_slew.spice
 
 # xschem wants a ~/.xschem folder, which a clean home lacks
 build/netlist/%.spice: cells/%.sch xschemrc
@@ -22,6 +22,12 @@ build/netlist/%.spice: cells/%.sch xschemrc
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $*"; rm -f $@; exit 1; }
 
 layout: $(LAYOUTS)
+
+# The drawn top is compared with its leaves and the top-level subcircuit, less the wire
+# estimates that stand in for its routing in the schematic view.
+build/netlist/arnica_slew.spice: $(NETLISTS) spice/arnica_slew.spice
+	cat $(NETLISTS) > $@
+	grep -v '^cwire' spice/arnica_slew.spice >> $@
 
 # Magic keeps a failed script's cells and writes no GDS, so a missing file is the failure.
 build/gds/%.gds: layout/%.tcl layout/draw.tcl
