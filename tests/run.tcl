@@ -3,11 +3,27 @@
 # "* expect: NAME VALUE TOLERANCE" wants that figure; "* expect: fails" wants a failed measure or an error.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-set work [file join [pwd] build tests]
+set work [file join $root build tests]
 file mkdir $work
+
+# the start-up lines that signoff gives its own runs
+# ngspice reads .spiceinit from SPICE_USERINIT_DIR ahead of the current folder, so the cases need not run from $work.
 set init [open [file join $work .spiceinit] w]
-puts $init "set num_threads=1"
+puts $init "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa"
 close $init
+set env(SPICE_USERINIT_DIR) $work
+
+# a start-up file that ngspice does not read would leave every case on other defaults
+set probe [file join $work init_probe.sp]
+set fh [open $probe w]
+puts $fh "* start-up probe\nv1 a 0 1\n.control\necho init \$num_threads \$ngbehavior\n.endc\n.end"
+close $fh
+catch {exec -ignorestderr ngspice -b $probe 2>@1} text
+if {![regexp -line {^init 1 hsa\s*$} $text]} {
+  puts "FAIL ngspice did not read [file join $work .spiceinit]"
+  puts "0 passed, 1 failed"
+  exit 1
+}
 
 proc figures {text} {
   set found {}
