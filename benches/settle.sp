@@ -7,7 +7,7 @@ xdut vdd 0 vdd_boost vss_boost ibias en inp out out arnica_slew
 .include full_load.inc
 
 .control
-save v(out) v(xdut.xamplifier.gate)
+save v(out) v(xdut.xamplifier.gate) v(inp) v(source) i(vboost) i(vboost_return)
 tran 2n 9u
 
 * second-stage gate at rest
@@ -36,5 +36,28 @@ let rise_gate_high_mv = (rise_gate_high - gate_rest) * 1000
 let fall_gate_low_mv = (fall_gate_low - gate_rest) * 1000
 let fall_gate_high_mv = (fall_gate_high - gate_rest) * 1000
 print rise_us fall_us rise_gate_low_mv rise_gate_high_mv fall_gate_low_mv fall_gate_high_mv
+
+* kickback at inp through the 5 kOhm source, beyond the final level
+* Both are positive when inp passes its source's level, and are read from the end of each 10 ns edge.
+let inp_over = v(inp) - v(source)
+let inp_under = v(source) - v(inp)
+meas tran rise_inp_peak max inp_over from=3.01u to=6u
+meas tran fall_inp_peak max inp_under from=6.01u to=9u
+let rise_inp_overshoot_mv = rise_inp_peak * 1000
+let fall_inp_undershoot_mv = fall_inp_peak * 1000
+print rise_inp_overshoot_mv fall_inp_undershoot_mv
+
+* boost supply currents, peak on each edge
+let boost_up = -i(vboost)
+let boost_down = i(vboost_return)
+meas tran rise_up_peak max boost_up from=3u to=6u
+meas tran rise_down_peak max boost_down from=3u to=6u
+meas tran fall_up_peak max boost_up from=6u to=9u
+meas tran fall_down_peak max boost_down from=6u to=9u
+let rise_boost_up_ma = rise_up_peak * 1000
+let rise_boost_down_ma = rise_down_peak * 1000
+let fall_boost_up_ma = fall_up_peak * 1000
+let fall_boost_down_ma = fall_down_peak * 1000
+print rise_boost_up_ma rise_boost_down_ma fall_boost_up_ma fall_boost_down_ma
 .endc
 .end
