@@ -50,8 +50,12 @@ Every figure below comes from one run of `signoff run signoff/arnica_slew.toml` 
 | Start-up from the enable pin | at most 5 us | 2.53 us | 2.74 us | ss_cold |
 | Track staircase into 10 pF alone (the project's own row) | at most 5 mV | 1.48 mV | 1.79 mV | ss_hot |
 | Model against transistors on settling time | at most 15% | not built | | |
+| Output error at ss_cold, ss_hot and ff_cold, mean plus and minus 3 sigma, 30 samples (the project's own row) | within 8 mV | | -4.48 mV | ss_hot, vin = 0.5 V |
+| Dead-zone clearance of the rest point, pull-up side, mean minus 3 sigma, 30 samples (the project's own row) | at least 0 mV | 38.0 mV | 27.4 mV | ff_cold, vin = 0.5 V |
+| Dead-zone clearance of the rest point, pull-down side (the project's own row) | at least 0 mV | 46.6 mV | 39.9 mV | ss_cold, vin = 2.5 V |
+| Settling over 10 mismatch samples, rise and fall (the project's own rows) | at most 1.5 us | | 0.90 and 0.91 us | ss_hot |
 
-The dead zone's half-widths are 46 to 58 mV at tt and at least 35.6 mV at every corner and input (deadzone bench, schematic, no mismatch). Three corner crossings that CI does not run are recorded in doc/crossings.md.
+The dead zone's half-widths are 46 to 58 mV at tt and at least 35.6 mV at every corner and input (deadzone bench, schematic, no mismatch). The four rows below the model row come from a later `signoff run signoff/arnica_slew.toml --only spec` on the same day. The clearance bench reads inp minus fb at rest in the closed loop, then opens the loop in the same mismatch sample and finds where each boost device reaches 1 uA, so its figure is the dead zone's margin over the buffer's offset and the detector's own mismatch together. The narrowest single sample had 30.7 mV of margin. Three corner crossings that CI does not run are recorded in doc/crossings.md.
 
 What was not run: any extracted layout (none is drawn), the Verilog-A model and its sweep (not built), and the planted faults (not built). These stand in signoff/pending, so the verdict is SIGNOFF OPEN, not SIGNOFF PASS.
 
