@@ -6,7 +6,7 @@ DRAWN := bias boost
 LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all install netlists layout sim test signoff crossings clean
+.PHONY: all install netlists layout picture sim test signoff crossings clean
 
 all: netlists layout
 
@@ -35,6 +35,11 @@ build/gds/%.gds: layout/%.tcl layout/draw.tcl
 	@rm -f $@
 	cd $(@D) && $(MAGIC) $(CURDIR)/$< < /dev/null > $*.log 2>&1
 	@test -s $@ || { echo "magic wrote no $@; see build/gds/$*.log"; exit 1; }
+
+# Magic plots only through a display, so it runs on a virtual one; ImageMagick makes the PNG.
+picture: build/gds/arnica_slew.gds
+	cd build/gds && xvfb-run -a $(subst -dnull,-d XR,$(MAGIC)) $(CURDIR)/layout/picture.tcl < /dev/null > picture.log 2>&1
+	convert build/gds/arnica_slew.pnm -resize 1200x1200 -strip doc/layout.png
 
 sim: install netlists
 	signoff sim signoff/arnica_slew.toml settle track --corner tt

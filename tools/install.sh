@@ -3,12 +3,12 @@
 set -euo pipefail
 
 missing=()
-for tool in make tclsh rsync stdbuf; do
+for tool in make tclsh rsync stdbuf xvfb-run convert; do
   command -v "$tool" >/dev/null || missing+=("$tool")
 done
 if [ ${#missing[@]} -gt 0 ]; then
   apt-get update -qq
-  apt-get install -y -qq make tcl rsync coreutils
+  apt-get install -y -qq make tcl rsync coreutils xvfb xauth imagemagick
 fi
 
 # xschem, ngspice, Magic, signoff and the kit are not served by a registry, so their absence stops the build.
