@@ -189,11 +189,3 @@ C {lab_pin.sym} 220 390 0 1 {name=l41 lab=vss}
 C {lab_pin.sym} 180 360 0 0 {name=l42 lab=en_n}
 C {lab_pin.sym} 220 360 0 1 {name=l43 lab=vss}
 T {holds the second stage off when disabled} 240 400 0 0 0.22 0.22 {}
-C {capa.sym} 620 360 0 0 {name=CWGATE
-m=1
-value=20f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 620 330 0 1 {name=l44 lab=gate}
-C {lab_pin.sym} 620 390 0 1 {name=l45 lab=vss}
-T {estimated wire load} 660 400 0 0 0.22 0.22 {}
