@@ -2,7 +2,7 @@
 CELLS := bias amplifier detector boost
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
-DRAWN := boost
+DRAWN := boost detector
 LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 

@@ -298,11 +298,3 @@ C {lab_pin.sym} 1060 390 0 1 {name=l58 lab=vss}
 C {lab_pin.sym} 1020 360 0 0 {name=l59 lab=en_n}
 C {lab_pin.sym} 1060 360 0 1 {name=l60 lab=vss}
 T {local enable for MOFFP} 1080 400 0 0 0.22 0.22 {}
-C {capa.sym} 1460 360 0 0 {name=CWD8
-m=1
-value=20f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 1460 330 0 1 {name=l61 lab=d8}
-C {lab_pin.sym} 1460 390 0 1 {name=l62 lab=vss}
-T {estimated wire load} 1500 400 0 0 0.22 0.22 {}

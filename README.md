@@ -72,7 +72,7 @@ CI (.ci/run) installs what it uses, builds the netlists from source, runs `signo
 |---|---|
 | cells/ | leaf cells as xschem schematics: bias, amplifier, detector, boost |
 | spice/ | the top level |
-| benches/ | ngspice decks, one for each bench of signoff/arnica_slew.toml, with shared measurement fragments in benches/measure/ |
+| benches/ | ngspice decks, one for each bench of the configurations in signoff/, with shared measurement fragments in benches/measure/ |
 | signoff/ | the configuration, the copied locked limits and the list of open items |
 | tests/ | tests of the measurement fragments on signals with known answers |
 | doc/ | the design review table, the layout plan and one note for each design failure met |
