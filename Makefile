@@ -21,7 +21,9 @@ build/netlist/%.spice: cells/%.sch xschemrc
 	$(XSCHEM) -o $(@D) -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $*"; rm -f $@; exit 1; }
 
-layout: $(LAYOUTS)
+layout: $(LAYOUTS) build/gds/arnica_slew.gds
+
+build/gds/arnica_slew.gds: $(LAYOUTS)
 
 # The drawn top is compared with its leaves and the top-level subcircuit, less the wire
 # estimates that stand in for its routing in the schematic view.

@@ -20,28 +20,30 @@ proc at {cell port} {
   list [expr {($x0 + $x1) * 0.0025}] [expr {($y0 + $y1) * 0.0025}]
 }
 
-# contacts from metal `from` up to metal `to` at x, y, on 0.9 um pads
-proc stack {x y from to} {
+# contacts from metal `from` up to metal `to`, on square pads of side a
+proc stack {x y from to {a 0.9}} {
+  set h [expr {$a / 2.0}]
   for {set m $from} {$m <= $to} {incr m} {
-    rect metal$m [expr {$x - 0.45}] [expr {$y - 0.45}] [expr {$x + 0.45}] [expr {$y + 0.45}]
+    rect metal$m [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
   }
   for {set m $from} {$m < $to} {incr m} {
-    rect via$m [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect via$m [expr {$x - $h + 0.2}] [expr {$y - $h + 0.2}] [expr {$x + $h - 0.2}] [expr {$y + $h - 0.2}]
   }
 }
 
-# Wires: horizontal on metal3 and vertical on metal4, width w, with via3 at each corner.
-proc across {y x0 x1 {w 0.6}} {
-  rect metal3 [expr {min($x0, $x1) - $w / 2}] [expr {$y - $w / 2}] [expr {max($x0, $x1) + $w / 2}] [expr {$y + $w / 2}]
-}
-proc along {x y0 y1 {w 0.6}} {
-  rect metal4 [expr {$x - $w / 2}] [expr {min($y0, $y1) - $w / 2}] [expr {$x + $w / 2}] [expr {max($y0, $y1) + $w / 2}]
-}
-proc corner {x y {w 0.6}} {
-  set h [expr {max($w / 2, 0.45)}]
-  rect metal3 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-  rect metal4 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-  rect via3 [expr {$x - $h + 0.2}] [expr {$y - $h + 0.2}] [expr {$x + $h - 0.2}] [expr {$y + $h - 0.2}]
+# A wire of width w through the given points: legs across on metal3, legs along on metal4,
+# and via3 at every turn.
+proc path {w args} {
+  set h [expr {$w / 2.0}]
+  set points [llength $args]
+  for {set i 0} {$i + 3 < $points} {incr i 2} {
+    lassign [lrange $args $i [expr {$i + 3}]] x0 y0 x1 y1
+    set layer [expr {$y0 == $y1 ? "metal3" : "metal4"}]
+    rect $layer [expr {min($x0, $x1) - $h}] [expr {min($y0, $y1) - $h}] [expr {max($x0, $x1) + $h}] [expr {max($y0, $y1) + $h}]
+    if {$i > 0} {
+      stack $x0 $y0 3 4 [expr {max($w, 0.9)}]
+    }
+  }
 }
 
 # floorplan: amplifier over the bias, the detector's column to their right, the boost below it
@@ -52,3 +54,123 @@ place boost 205 -40
 set west -45.0
 set east 290.0
 set south -60.0
+
+foreach {cell ports} {
+  bias {vdd vss ibias en vbp en_n}
+  amplifier {vdd vss inp fb out vbp en_n}
+  detector {vdd vss inp fb vbp en_n pull_up_n pull_down}
+  boost {vdd_boost vss_boost vss pull_up_n pull_down out}
+} {
+  foreach port $ports {
+    lassign [at $cell $port] x($cell.$port) y($cell.$port)
+  }
+}
+
+# The bias tracks run the cell's whole width, so vbp and en_n are also taken from their east ends.
+set bias_east 128.0
+
+# vdd trunk west of the leaves
+set trunk -22.0
+path 4 $trunk $y(detector.vdd) $trunk $y(amplifier.vdd)
+path 2 $trunk $y(amplifier.vdd) $x(amplifier.vdd) $y(amplifier.vdd)
+stack $x(amplifier.vdd) $y(amplifier.vdd) 2 3 2.0
+path 2 $trunk $y(bias.vdd) 1.5 $y(bias.vdd)
+stack 1.5 $y(bias.vdd) 2 3 1.8
+# The detector's vdd rail is a narrow metal1 strip, so the contacts stand off its end.
+set landing [expr {$x(detector.vdd) - 1.5}]
+path 1 $trunk $y(detector.vdd) $landing $y(detector.vdd)
+stack $landing $y(detector.vdd) 1 3
+rect metal1 $landing [expr {$y(detector.vdd) - 0.3}] $x(detector.vdd) [expr {$y(detector.vdd) + 0.3}]
+stack $trunk $y(detector.vdd) 3 4 4.0
+foreach level [list $y(amplifier.vdd) $y(bias.vdd)] {
+  stack $trunk $level 3 4 4.0
+}
+path 4 $trunk 160.0 $west 160.0
+stack $trunk 160.0 3 4 4.0
+pin vdd metal3 $west 158.0 [expr {$west + 2.0}] 162.0
+
+# vss trunk west of the leaves and along the floor
+set trunk -30.0
+set floor -55.0
+path 4 $trunk $y(amplifier.vss) $trunk $floor 276.0 $floor
+path 2 $trunk $y(amplifier.vss) $x(amplifier.vss) $y(amplifier.vss)
+stack $x(amplifier.vss) $y(amplifier.vss) 2 3 1.8
+path 2 $trunk $y(bias.vss) 1.5 $y(bias.vss)
+stack 1.5 $y(bias.vss) 2 3 1.8
+foreach level [list $y(amplifier.vss) $y(bias.vss) 60.0] {
+  stack $trunk $level 3 4 4.0
+}
+stack $x(detector.vss) $y(detector.vss) 1 3
+path 1 $x(detector.vss) $y(detector.vss) 200.0 $y(detector.vss) 200.0 $floor
+stack 200.0 $floor 3 4 4.0
+stack $x(boost.vss) $y(boost.vss) 1 4
+path 1 $x(boost.vss) $y(boost.vss) $x(boost.vss) $floor
+stack $x(boost.vss) $floor 3 4 4.0
+path 4 $trunk 60.0 $west 60.0
+pin vss metal3 $west 58.0 [expr {$west + 2.0}] 62.0
+
+# boost supplies straight down to their own ports
+stack $x(boost.vdd_boost) $y(boost.vdd_boost) 2 3 2.0
+path 3 $x(boost.vdd_boost) $y(boost.vdd_boost) 190.0 $y(boost.vdd_boost) 190.0 $south
+pin vdd_boost metal4 188.5 $south 191.5 [expr {$south + 2.0}]
+stack $x(boost.vss_boost) $y(boost.vss_boost) 2 3 1.2
+path 3 $x(boost.vss_boost) $y(boost.vss_boost) 184.0 $y(boost.vss_boost) 184.0 $south
+pin vss_boost metal4 182.5 $south 185.5 [expr {$south + 2.0}]
+
+# reference and enable in from the west
+foreach port {ibias en} {
+  path 0.6 $x(bias.$port) $y(bias.$port) $west $y(bias.$port)
+  pin $port metal3 $west [expr {$y(bias.$port) - 0.3}] [expr {$west + 1.0}] [expr {$y(bias.$port) + 0.3}]
+}
+
+# vbp: west end to the amplifier, east end over the top to the detector
+path 0.6 $x(bias.vbp) $y(bias.vbp) -12.0 $y(bias.vbp) -12.0 $y(amplifier.vbp) $x(amplifier.vbp) $y(amplifier.vbp)
+stack $x(amplifier.vbp) $y(amplifier.vbp) 1 3
+path 0.6 $bias_east $y(bias.vbp) 155.0 $y(bias.vbp) 155.0 336.0 $x(detector.vbp) 336.0 $x(detector.vbp) $y(detector.vbp)
+stack $x(detector.vbp) $y(detector.vbp) 2 4
+
+# en_n: east end of the bias up to the amplifier and down under the detector
+path 0.6 $bias_east $y(bias.en_n) 146.0 $y(bias.en_n) 146.0 $y(amplifier.en_n) $x(amplifier.en_n) $y(amplifier.en_n)
+stack $x(amplifier.en_n) $y(amplifier.en_n) 1 3
+# The detector's en_n label shares its column with pull_up_n, so the wire lands further along its metal1.
+set en_n_x [expr {$x(detector.en_n) + 4.2}]
+path 0.6 146.0 $y(bias.en_n) 146.0 -5.0 $en_n_x -5.0 $en_n_x $y(detector.en_n)
+stack $en_n_x $y(detector.en_n) 1 4
+
+# inp from the west: the amplifier in line, the detector over the top
+path 0.6 $west $y(amplifier.inp) $x(amplifier.inp) $y(amplifier.inp)
+pin inp metal3 $west [expr {$y(amplifier.inp) - 0.3}] [expr {$west + 1.0}] [expr {$y(amplifier.inp) + 0.3}]
+path 0.6 -35.0 $y(amplifier.inp) -35.0 330.0 $x(detector.inp) 330.0 $x(detector.inp) $y(detector.inp)
+stack -35.0 $y(amplifier.inp) 3 4
+stack $x(detector.inp) $y(detector.inp) 2 4
+
+# fb runs in metal2 under inp's metal3 to the amplifier's pin, and leaves for the detector clear of it
+rect metal2 $west [expr {$y(amplifier.fb) - 0.3}] $x(amplifier.fb) [expr {$y(amplifier.fb) + 0.3}]
+pin fb metal2 $west [expr {$y(amplifier.fb) - 0.3}] [expr {$west + 1.0}] [expr {$y(amplifier.fb) + 0.3}]
+set leave [expr {$y(amplifier.fb) + 3.0}]
+rect metal2 -40.3 $y(amplifier.fb) -39.7 $leave
+stack -40.0 $leave 2 4
+path 0.6 -40.0 $leave -40.0 333.0 $x(detector.fb) 333.0 $x(detector.fb) $y(detector.fb)
+stack $x(detector.fb) $y(detector.fb) 2 4
+
+# out: amplifier to the boost's strap, round the foot of the detector, then east
+stack $x(amplifier.out) $y(amplifier.out) 2 3 2.0
+path 2 $x(amplifier.out) $y(amplifier.out) 151.0 $y(amplifier.out) 151.0 -8.0 282.0 -8.0 282.0 $y(boost.out) $east $y(boost.out)
+path 2 282.0 $y(boost.out) $x(boost.out) $y(boost.out)
+stack $x(boost.out) $y(boost.out) 2 3 2.0
+pin out metal3 [expr {$east - 2.0}] [expr {$y(boost.out) - 1.0}] $east [expr {$y(boost.out) + 1.0}]
+
+# boost gates: pull_up_n over the top of the boost, pull_down under its foot
+stack $x(detector.pull_up_n) $y(detector.pull_up_n) 3 4
+path 0.6 $x(detector.pull_up_n) $y(detector.pull_up_n) $x(detector.pull_up_n) -12.0 $x(boost.pull_up_n) -12.0 $x(boost.pull_up_n) $y(boost.pull_up_n)
+stack $x(boost.pull_up_n) $y(boost.pull_up_n) 1 4
+stack $x(detector.pull_down) $y(detector.pull_down) 3 4
+path 0.6 $x(detector.pull_down) $y(detector.pull_down) $x(detector.pull_down) -48.0 $x(boost.pull_down) -48.0 $x(boost.pull_down) $y(boost.pull_down)
+stack $x(boost.pull_down) $y(boost.pull_down) 1 4
+
+select top cell
+drc check
+drc catchup
+puts "drc: [drc listall why]"
+gds write arnica_slew.gds
+quit -noprompt

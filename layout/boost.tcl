@@ -60,9 +60,10 @@ pin vss_boost metal2 $left $source_low [expr {$left + 1.0}] $source_high
 pin out metal2 [expr {$right - 2.0}] $down_drain_low $right $up_drain_high
 pin pull_up_n metal1 [expr {$ux - 0.5}] [expr {$top - 1.0}] [expr {$ux + 0.5}] $top
 pin pull_down metal1 [expr {$dx - 0.5}] -1.5 [expr {$dx + 0.5}] -0.5
-# substrate ring of the pull-down on vss: a stub off its right side
+# substrate ring of the pull-down on vss: a stub off its right side, out past the out strap
 set ring_x [expr {$dx + $span}]
-pin vss metal1 [expr {$ring_x - 0.1}] [expr {$dy - 0.5}] [expr {$ring_x + 1.5}] [expr {$dy + 0.5}]
+rect metal1 [expr {$ring_x - 0.1}] [expr {$dy - 0.5}] [expr {$ring_x + 4.0}] [expr {$dy + 0.5}]
+pin vss metal1 [expr {$ring_x + 3.0}] [expr {$dy - 0.5}] [expr {$ring_x + 4.0}] [expr {$dy + 0.5}]
 
 gds write boost.gds
 quit -noprompt

@@ -6,12 +6,13 @@ xamplifier vdd vss inp fb out vbp en_n amplifier
 xdetector vdd vss inp fb vbp en_n pull_up_n pull_down detector
 xboost vdd_boost vss_boost vss pull_up_n pull_down out boost
 
-* estimated wire loads between cells
-cwire_vbp vbp vss 120f
-cwire_en_n en_n vss 60f
-cwire_inp inp vss 50f
-cwire_fb fb vss 50f
-cwire_pull_up_n pull_up_n vss 40f
-cwire_pull_down pull_down vss 40f
-cwire_out out vss 150f
+* Wiring between the cells, to ground: the flat extraction of the drawn buffer less each leaf's
+* own extraction, net by net (signoff extract of arnica_slew_drawn and of the four leaves, 2026-12-23).
+cwire_vbp vbp vss 32f
+cwire_en_n en_n vss 25f
+cwire_inp inp vss 38f
+cwire_fb fb vss 38f
+cwire_pull_up_n pull_up_n vss 11f
+cwire_pull_down pull_down vss 14f
+cwire_out out vss 45f
 .ends
