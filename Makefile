@@ -6,7 +6,7 @@ DRAWN := bias amplifier detector boost
 LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all install netlists layout picture sim test signoff crossings clean
+.PHONY: all install netlists layout picture wire-loads sim test signoff crossings clean
 
 all: netlists layout
 
@@ -41,7 +41,14 @@ build/gds/%.gds: layout/%.tcl layout/draw.tcl
 # Magic plots only through a display, so it runs on a virtual one; ImageMagick makes the PNG.
 picture: build/gds/arnica_slew.gds
 	cd build/gds && xvfb-run -a $(subst -dnull,-d XR,$(MAGIC)) $(CURDIR)/layout/picture.tcl < /dev/null > picture.log 2>&1
-	convert build/gds/arnica_slew.pnm -resize 1200x1200 -strip doc/layout.png
+	convert build/gds/arnica_slew.pnm -resize 800x800 -strip doc/layout.png
+
+# wiring between the cells, for the estimates in spice/arnica_slew.spice
+wire-loads: netlists layout
+	for config in bias amplifier detector boost arnica_slew_drawn; do \
+	  signoff extract signoff/$$config.toml || exit 1; \
+	done
+	tclsh tools/wire_loads.tcl
 
 sim: install netlists
 	signoff sim signoff/arnica_slew.toml settle track --corner tt

@@ -46,14 +46,14 @@ proc path {w args} {
   }
 }
 
-# floorplan: amplifier over the bias, the detector's column to their right, the boost below it
+# floorplan: amplifier, bias and boost in a column beside the detector's, the boost at the
+# foot of both
 place bias 0 100
 place amplifier 0 170
 place detector 160 0
-place boost 205 -40
+place boost 80 10
 set west -45.0
-set east 290.0
-set south -60.0
+set south -15.0
 
 foreach {cell ports} {
   bias {vdd vss ibias en vbp en_n}
@@ -71,17 +71,19 @@ set bias_east 128.0
 
 # vdd trunk west of the leaves
 set trunk -22.0
-path 4 $trunk $y(detector.vdd) $trunk $y(amplifier.vdd)
+set low 0.0
+path 4 $trunk $low $trunk $y(amplifier.vdd)
 path 2 $trunk $y(amplifier.vdd) $x(amplifier.vdd) $y(amplifier.vdd)
 stack $x(amplifier.vdd) $y(amplifier.vdd) 2 3 2.0
 path 2 $trunk $y(bias.vdd) 1.5 $y(bias.vdd)
 stack 1.5 $y(bias.vdd) 2 3 1.8
-# The detector's vdd rail is a narrow metal1 strip, so the contacts stand off its end.
+# Under the boost to the detector, whose vdd rail is a narrow metal1 strip, so the contacts
+# stand off its end.
 set landing [expr {$x(detector.vdd) - 1.5}]
-path 1 $trunk $y(detector.vdd) $landing $y(detector.vdd)
-stack $landing $y(detector.vdd) 1 3
+path 1 $trunk $low $landing $low $landing $y(detector.vdd)
+stack $landing $y(detector.vdd) 1 4
 rect metal1 $landing [expr {$y(detector.vdd) - 0.3}] $x(detector.vdd) [expr {$y(detector.vdd) + 0.3}]
-stack $trunk $y(detector.vdd) 3 4 4.0
+stack $trunk $low 3 4 4.0
 foreach level [list $y(amplifier.vdd) $y(bias.vdd)] {
   stack $trunk $level 3 4 4.0
 }
@@ -91,8 +93,8 @@ pin vdd metal3 $west 158.0 [expr {$west + 2.0}] 162.0
 
 # vss trunk west of the leaves and along the floor
 set trunk -30.0
-set floor -55.0
-path 4 $trunk $y(amplifier.vss) $trunk $floor 276.0 $floor
+set floor -10.0
+path 4 $trunk $y(amplifier.vss) $trunk $floor 200.0 $floor
 path 2 $trunk $y(amplifier.vss) $x(amplifier.vss) $y(amplifier.vss)
 stack $x(amplifier.vss) $y(amplifier.vss) 2 3 1.8
 path 2 $trunk $y(bias.vss) 1.5 $y(bias.vss)
@@ -111,11 +113,11 @@ pin vss metal3 $west 58.0 [expr {$west + 2.0}] 62.0
 
 # boost supplies straight down to their own ports
 stack $x(boost.vdd_boost) $y(boost.vdd_boost) 2 3 2.0
-path 3 $x(boost.vdd_boost) $y(boost.vdd_boost) 190.0 $y(boost.vdd_boost) 190.0 $south
-pin vdd_boost metal4 188.5 $south 191.5 [expr {$south + 2.0}]
+path 3 $x(boost.vdd_boost) $y(boost.vdd_boost) 70.0 $y(boost.vdd_boost) 70.0 $south
+pin vdd_boost metal4 68.5 $south 71.5 [expr {$south + 2.0}]
 stack $x(boost.vss_boost) $y(boost.vss_boost) 2 3 1.2
-path 3 $x(boost.vss_boost) $y(boost.vss_boost) 184.0 $y(boost.vss_boost) 184.0 $south
-pin vss_boost metal4 182.5 $south 185.5 [expr {$south + 2.0}]
+path 3 $x(boost.vss_boost) $y(boost.vss_boost) 64.0 $y(boost.vss_boost) 64.0 $south
+pin vss_boost metal4 62.5 $south 65.5 [expr {$south + 2.0}]
 
 # reference and enable in from the west
 foreach port {ibias en} {
@@ -126,7 +128,7 @@ foreach port {ibias en} {
 # vbp: west end to the amplifier, east end over the top to the detector
 path 0.6 $x(bias.vbp) $y(bias.vbp) -12.0 $y(bias.vbp) -12.0 $y(amplifier.vbp) $x(amplifier.vbp) $y(amplifier.vbp)
 stack $x(amplifier.vbp) $y(amplifier.vbp) 1 3
-path 0.6 $bias_east $y(bias.vbp) 155.0 $y(bias.vbp) 155.0 336.0 $x(detector.vbp) 336.0 $x(detector.vbp) $y(detector.vbp)
+path 0.6 $bias_east $y(bias.vbp) 158.0 $y(bias.vbp) 158.0 336.0 $x(detector.vbp) 336.0 $x(detector.vbp) $y(detector.vbp)
 stack $x(detector.vbp) $y(detector.vbp) 2 4
 
 # en_n: east end of the bias up to the amplifier and down under the detector
@@ -134,7 +136,7 @@ path 0.6 $bias_east $y(bias.en_n) 146.0 $y(bias.en_n) 146.0 $y(amplifier.en_n) $
 stack $x(amplifier.en_n) $y(amplifier.en_n) 1 3
 # The detector's en_n label shares its column with pull_up_n, so the wire lands further along its metal1.
 set en_n_x [expr {$x(detector.en_n) + 4.2}]
-path 0.6 146.0 $y(bias.en_n) 146.0 -5.0 $en_n_x -5.0 $en_n_x $y(detector.en_n)
+path 0.6 146.0 $y(bias.en_n) 146.0 -3.0 $en_n_x -3.0 $en_n_x $y(detector.en_n)
 stack $en_n_x $y(detector.en_n) 1 4
 
 # inp from the west: the amplifier in line, the detector over the top
@@ -153,19 +155,26 @@ stack -40.0 $leave 2 4
 path 0.6 -40.0 $leave -40.0 333.0 $x(detector.fb) 333.0 $x(detector.fb) $y(detector.fb)
 stack $x(detector.fb) $y(detector.fb) 2 4
 
-# out: amplifier to the boost's strap, round the foot of the detector, then east
+# out: down the channel from the amplifier past the boost's strap to its port
+set out_x 155.0
 stack $x(amplifier.out) $y(amplifier.out) 2 3 2.0
-path 2 $x(amplifier.out) $y(amplifier.out) 151.0 $y(amplifier.out) 151.0 -8.0 282.0 -8.0 282.0 $y(boost.out) $east $y(boost.out)
-path 2 282.0 $y(boost.out) $x(boost.out) $y(boost.out)
+path 2 $x(amplifier.out) $y(amplifier.out) $out_x $y(amplifier.out) $out_x $south
+stack $out_x $y(boost.out) 3 4 2.0
+path 2 $out_x $y(boost.out) $x(boost.out) $y(boost.out)
 stack $x(boost.out) $y(boost.out) 2 3 2.0
-pin out metal3 [expr {$east - 2.0}] [expr {$y(boost.out) - 1.0}] $east [expr {$y(boost.out) + 1.0}]
+pin out metal4 [expr {$out_x - 1.0}] $south [expr {$out_x + 1.0}] [expr {$south + 2.0}]
 
-# boost gates: pull_up_n over the top of the boost, pull_down under its foot
+# Boost gates. The detector's metal3 buses rise beside its outputs, so pull_up_n crosses
+# the column on metal4 before it turns down onto the boost, and pull_down runs under its foot.
+set over 40.0
 stack $x(detector.pull_up_n) $y(detector.pull_up_n) 3 4
-path 0.6 $x(detector.pull_up_n) $y(detector.pull_up_n) $x(detector.pull_up_n) -12.0 $x(boost.pull_up_n) -12.0 $x(boost.pull_up_n) $y(boost.pull_up_n)
+rect metal4 [expr {$x(detector.pull_up_n) - 0.3}] $y(detector.pull_up_n) [expr {$x(detector.pull_up_n) + 0.3}] [expr {$over + 0.3}]
+rect metal4 157.0 [expr {$over - 0.3}] [expr {$x(detector.pull_up_n) + 0.3}] [expr {$over + 0.3}]
+stack 157.0 $over 3 4
+path 0.6 157.0 $over $x(boost.pull_up_n) $over $x(boost.pull_up_n) $y(boost.pull_up_n)
 stack $x(boost.pull_up_n) $y(boost.pull_up_n) 1 4
 stack $x(detector.pull_down) $y(detector.pull_down) 3 4
-path 0.6 $x(detector.pull_down) $y(detector.pull_down) $x(detector.pull_down) -48.0 $x(boost.pull_down) -48.0 $x(boost.pull_down) $y(boost.pull_down)
+path 0.6 $x(detector.pull_down) $y(detector.pull_down) $x(detector.pull_down) 5.0 $x(boost.pull_down) 5.0 $x(boost.pull_down) $y(boost.pull_down)
 stack $x(boost.pull_down) $y(boost.pull_down) 1 4
 
 select top cell

@@ -7,12 +7,12 @@ xdetector vdd vss inp fb vbp en_n pull_up_n pull_down detector
 xboost vdd_boost vss_boost vss pull_up_n pull_down out boost
 
 * Wiring between the cells, to ground: the flat extraction of the drawn buffer less each leaf's
-* own extraction, net by net (signoff extract of arnica_slew_drawn and of the four leaves, 2026-12-23).
-cwire_vbp vbp vss 32f
-cwire_en_n en_n vss 25f
+* own extraction, as tools/wire_loads.tcl prints it after `make wire-loads` (2026-12-23).
+cwire_vbp vbp vss 33f
+cwire_en_n en_n vss 24f
 cwire_inp inp vss 38f
 cwire_fb fb vss 38f
-cwire_pull_up_n pull_up_n vss 11f
-cwire_pull_down pull_down vss 14f
-cwire_out out vss 45f
+cwire_pull_up_n pull_up_n vss 10f
+cwire_pull_down pull_down vss 8f
+cwire_out out vss 31f
 .ends
