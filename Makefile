@@ -57,7 +57,7 @@ signoff: netlists
 	signoff run signoff/arnica_slew.toml
 
 # corner crossings that CI does not run, recorded in doc/crossings.md
-crossings: install netlists
+crossings: install netlists layout
 	signoff sim signoff/crossings/arnica_slew_crossings.toml settle loop charge track track_pin startup deadzone rest --out build/signoff/crossings
 
 test: install

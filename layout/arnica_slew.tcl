@@ -67,7 +67,8 @@ foreach {cell ports} {
 }
 
 # The bias tracks run the cell's whole width, so vbp and en_n are also taken from their east ends.
-set bias_east 128.0
+select cell xbias
+set bias_east [expr {[lindex [box values] 2] * 0.005 - 0.5}]
 
 # vdd trunk west of the leaves
 set trunk -22.0

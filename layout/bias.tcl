@@ -58,9 +58,14 @@ for {set k 0} {$k < [llength $nets]} {incr k} {
 set p_bottom [expr {$n_top + 3.0 + [llength $nets] * $track_pitch}]
 set rail(vdd) [expr {$p_bottom + 22.0}]
 
-# NMOS row: MREF and MSINK as one ABBA row of 5/8 fingers on a shared source
+# NMOS row: MREF and MSINK as an ABBA row of single 5/8 units
+# The units share no diffusion. Drawn as one row of shared-diffusion fingers, every other finger
+# was extracted with drain and source exchanged, and then every point of a DC sweep of the buffer
+# needed gmin stepping (doc/failures/reversed-mirror-fingers.md).
 set x 0
-set x [expr {$gap + [mos nfet_g5v0d10v5 xref $x 0 1 5 8 4 {ibias vss vbp vss ibias} vbn vss]}]
+foreach {name drain} {xref_a ibias xsink_a vbp xsink_b vbp xref_b ibias} {
+  set x [expr {$gap + [mos nfet_g5v0d10v5 $name $x 0 1 5 8 1 [list vss $drain] vbn vss]}]
+}
 set x [expr {$gap + [mos nfet_g5v0d10v5 xclose $x 0 1 4 0.5 1 {vbn ibias} en vss 1.2]}]
 set x [expr {$gap + [mos nfet_g5v0d10v5 xoffn $x 0 1 2 0.5 1 {vss vbn} en_n vss 1.2]}]
 set x [expr {$gap + [mos nfet_g5v0d10v5 xinvn $x 0 1 2 0.5 1 {vss en_n} en vss 1.2]}]

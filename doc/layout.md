@@ -1,10 +1,71 @@
 # Layout
 
-Each leaf cell is drawn by a short Magic Tcl script from the kit's device generators. The amplifier pair and the detector pair are common-centroid unit arrays with dummies, the M4, M10 and M12 units of the detector form one common-centroid row, and the MIM units of Cc sit over the amplifier. The top-level script places the four cells and wires them. Extraction is capacitance only.
+The whole buffer is drawn in Magic Tcl, one short script a cell in layout/, from the kit's device generators. `make layout` builds the GDS of the four leaves and of the top into build/gds/, and `make picture` plots the top into doc/layout.png. Every wire is drawn by the scripts themselves. layout/draw.tcl holds the few drawing steps that all of them share: a rectangle, a labelled port, a via with its metals, and the placement of one generator device by its guard ring. Extraction is capacitance only.
 
-A drawn leaf loses its estimated wire loads in its schematic and gets a `layout` key in signoff/arnica_slew.toml, plus a configuration of kind analog with one row on that block alone, for DRC, LVS and extraction. The boost and the detector are drawn so far.
+![The drawn buffer](layout.png)
 
-The whole-buffer rows that the specification states for extracted transistors (settling, phase margin, step charge, quiescent current and the model's agreement) must be judged on the extracted top level, not on the schematic. The drawn top level therefore gets its own configuration of kind analog, which runs the settle, loop, charge, quiescent and model benches on its extracted netlist with the locked limits and without the estimated wire loads of spice/arnica_slew.spice. Until it exists, it stands in signoff/pending as analog_arnica_slew.
+| Cell | Script | Size (um) | Area (um2) | What sets its shape |
+|---|---|---|---|---|
+| arnica_slew | layout/arnica_slew.tcl | 245 x 359 | 87,885 | the detector's column beside the amplifier, the bias and the boost |
+| amplifier | layout/amplifier.tcl | 144 x 139 | 20,016 | the class-A pull-up, 165 fingers of 4/8 under the four MIM units of Cc |
+| detector | layout/detector.tcl | 35.6 x 321.2 | 11,444 | the skewed row of 90 units of 2/8 |
+| bias | layout/bias.tcl | 128.6 x 44.0 | 5,656 | the vbp diode, 11 fingers of 4/8 |
+| boost | layout/boost.tcl | 69.8 x 18.5 | 1,293 | two rows of 50 fingers of 1 um |
+
+Areas are signoff's figures (CELL.area_um2) from the runs of each cell's configuration on 2026-12-23.
+
+## Configurations
+
+Each drawn cell has a configuration of kind analog in signoff/ for DRC, LVS, extraction and one row on that block alone, at the specification's four corners (signoff/common/corners.toml). signoff/arnica_slew.toml, of kind models, simulates the locked rows on the four extracted leaves, joined by spice/arnica_slew.spice. signoff/arnica_slew_drawn.toml runs the rows that the specification states for extracted transistors (settling, both phase margins, step charge and quiescent current) on the flat extraction of the whole buffer, top-level wiring included.
+
+| Configuration | Cell | Its own row | Bound |
+|---|---|---|---|
+| signoff/bias.toml | bias | current of an 11-unit replica of the vbp diode at 2.5 V | 8 to 12 uA |
+| signoff/amplifier.toml | amplifier | open-loop unity-gain frequency with the full load | 0.7 to 3 MHz |
+| signoff/detector.toml | detector | dead zone over 2*deltaI/gm, the detector alone | 0.8 to 1.2 |
+| signoff/boost.toml | boost | mirror ratio K of each boost device against a diode of the detector's size | 40 to 60 |
+| signoff/arnica_slew_drawn.toml | arnica_slew | settle, phase margins, step charge, quiescent | the specification's |
+
+The top-level subcircuit carries one capacitor a net for the wiring between the cells. Its values are the flat extraction less each leaf's own extraction, as `make wire-loads` prints them (tools/wire_loads.tcl), so the leaves-extracted view of signoff/arnica_slew.toml and the whole extraction agree.
+
+| Net | Wiring between cells (fF) |
+|---|---|
+| vbp | 33 |
+| en_n | 24 |
+| inp | 38 |
+| fb | 38 |
+| pull_up_n | 10 |
+| pull_down | 8 |
+| out | 31 |
+
+## Top level
+
+The amplifier sits above the bias in the left column, the boost at its foot, and the detector's column stands to their right. Top-level wires run across on metal3 and along on metal4 and turn through via3. The supply trunks run down the west side, 4 um wide, and vss returns along the floor under the boost. The boost's supplies drop straight to their own ports on the south edge in 3 um of metal3 and metal4. On the rising edge the pull-up's supply carries a spike of 1.13 mA at tt and 1.38 mA at ff_cold for about 50 ns (settle bench on the extracted whole buffer, the run of signoff/arnica_slew_drawn.toml on 2026-12-23). That is under 0.5 mA per um of the top-level wire and 0.73 mA per um of the boost's 1.9 um metal2 band, which 26 via1 columns feed. No electromigration rule was checked, because signoff has no such check. vss_boost reaches only the pull-down's sources; the boost's substrate ring and every other tap are on vss (review case R3).
+
+| Net | Route |
+|---|---|
+| vdd, vss | west trunks to each leaf's rail; vss also along the floor to the detector and the boost |
+| inp | from the west port straight to the amplifier, and over the top to the detector |
+| fb | metal2 under inp's metal3 to the amplifier's pin, then over the top to the detector |
+| vbp | from the bias tracks' west end to the amplifier, and from their east end over the top to the detector |
+| en_n | from the bias tracks' east end up to the amplifier and down under the detector |
+| out | down the channel between the columns, past the boost's strap, to the south port |
+| pull_up_n | across the detector's foot on metal4, then down onto the boost |
+| pull_down | under the boost's foot |
+
+Every port of the top is labelled on metal at the edge: vdd, vss, ibias, en, inp (metal3) and fb (metal2) on the west edge, and vdd_boost, vss_boost and out (metal4) on the south edge.
+
+## Amplifier
+
+The input pair is drawn as units of 13/11, M1 and M2 cross-coupled over two rows with a dummy at each row end, in one n-well and guard ring on tail. The NMOS mirror M3/M4 uses units of 6/16 in the same arrangement, with dummies on vss. The tail is two rows of 13 fingers of 4/8 under the pull-up, and the pull-up is 11 rows of 15 fingers of 4/8 in three guard rings. The four MIM units of Cc sit over the pull-up with their metal4 top plates on zero, the Rz side, and their metal3 bottom plates on out. The supplies and the out spine are metal2 of 2.5 to 3.5 um.
+
+The pair's n-well puts about 250 fF on tail, and the MIM generator adds about 55 fF of fringe a unit between the plates, which makes Cc about 5% larger than the schematic's. Together with the coupling of out onto vbp they slow the rising step (doc/failures/pullup-out-over-vbp.md).
+
+## Bias and boost
+
+The bias cell places its devices in two rows around a channel of metal3 tracks, one a net, and each terminal drops a metal2 strap to its track or its supply rail. MREF and MSINK share one four-finger generator as an ABBA row of 5/8 fingers on a common source, so the 1:1 mirror is interdigitated. The tracks run the cell's whole width, so the top level takes vbp and en_n from either end.
+
+The boost draws each device as one row of 50 fingers in its own guard ring, the pull-up's ring on vdd_boost and the pull-down's on vss. Sources and drains join on metal2 bands across the fingers, and out leaves on a 2 um strap on the east side.
 
 ## Detector
 

@@ -9,3 +9,5 @@ Lengths and widths such as `l 1` or `w 5` reach the script as Tcl integers, and 
 ## Fix
 
 The stack procedure stores w and l as doubles, and every other division by two in the script divides by 2.0.
+
+layout/bias.tcl met the same fault first: with w = 5 its gate bar landed 0.5 um low, on the diffusion's edge and under the source strips, and LVS of the bias cell found vbn and vbp shorted to vss. It divides by 2.0 too.
