@@ -35,8 +35,8 @@ alter vhold = $&out_rest
 alter rhold = 1m
 alter rloop = 1e12
 alter rdrive = 1m
-* 2 mV steps read each threshold within 0.25 mV of 1 mV steps, on the near side, at a third of
-* the cost on the extracted leaves.
+* 2 mV steps read each threshold within 0.25 mV of 1 mV steps, on the near side, and halve the
+* points that the extracted leaves make slow.
 dc vdifference -100m 100m 2m
 let rest_difference = tran1.rest_late
 .include measure/clearance.ctl
