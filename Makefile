@@ -50,11 +50,14 @@ wire-loads: netlists layout
 	done
 	tclsh tools/wire_loads.tcl
 
-sim: install netlists
+sim: install netlists layout
 	signoff sim signoff/arnica_slew.toml settle track --corner tt
 
-signoff: netlists
-	signoff run signoff/arnica_slew.toml
+signoff: netlists layout
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  signoff run $$config || exit 1; \
+	done
 
 # corner crossings that CI does not run, recorded in doc/crossings.md
 crossings: install netlists layout

@@ -26,7 +26,7 @@ The plan was read before any design work by reviewers who had no part in it and 
      - The boost cell tied the pull-down NMOS body and its substrate taps to vss_boost, which the shared substrate shorts to vss, so LVS of the drawn buffer cannot match.
      - serious
      - The boost cell has a vss port for the NMOS body and taps; vss_boost feeds the pull-down source only.
-     - cells/boost.sch as netlisted. Top-level LVS is not built yet (no layout).
+     - LVS of the drawn buffer in signoff/arnica_slew_drawn.toml, 2026-12-23: 40 devices and 9 ports match, with vss_boost a port of its own. In layout/boost.tcl the pull-down's substrate ring is drawn on vss and vss_boost reaches only its sources.
    * - R4
      - With 10 pF alone and K = 114 the pull-down boost loop crosses near 32 MHz, above the poles of the diode nodes, and no bench steps into 10 pF alone.
      - serious
@@ -60,5 +60,44 @@ The plan was read before any design work by reviewers who had no part in it and 
    * - S1
      - The rows that the specification states for extracted transistors (settling, phase margin, charge, quiescent current, the model) are judged in a configuration of kind models, on the schematic. Layout capacitance on the detector's diode nodes could stretch a fall from 1.4 to 1.6 us while sign-off stays green.
      - serious
-     - The drawn top level will get its own configuration of kind analog that runs settle, loop, charge, quiescent and model on its extracted netlist, without the estimated wire loads (doc/layout.md).
-     - Not built yet: listed in signoff/pending as analog_arnica_slew.
+     - The whole buffer is drawn. signoff/arnica_slew_drawn.toml, of kind analog, runs settle, both phase margins, step charge and quiescent current on the flat extraction of the drawn buffer, top-level wiring included, with the specification's limits. The models configuration simulates the four extracted leaves, and the wire loads between them are the top extraction's (doc/layout.md). The model row comes with the model.
+     - signoff/arnica_slew_drawn.toml, 2026-12-23, extracted whole buffer: worst rise 0.92 us and fall 0.87 us (ss_hot), full-load margin 61.9 degrees and pin margin 78.6 degrees (ff_cold), step charge 148 pC (ss_hot), quiescent 266 uA (tt, vin = 0.5 V). The detector's diode nodes carry 88 fF (pull_up_n) and 82 fF (pull_down) of wiring on its own extraction.
+
+Review of the first cut
+-----------------------
+
+The landed first cut was later read as a design review, with the netlists, benches, configuration and a clean-clone CI run in hand. Its findings and the runs that now cover them are below. Figures named extracted come from the drawn cells, from the runs of 2026-12-23 that the row names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 30 32
+
+   * - ID
+     - Finding
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - C1
+     - Requirements 1, 4, 5 and 6 were judged on the schematic alone, since nothing was drawn (also S1).
+     - Every leaf and the top are drawn in Magic Tcl. Each leaf has its own configuration with DRC, LVS and one row, and its layout key in signoff/arnica_slew.toml.
+     - DRC and LVS of bias, amplifier, detector, boost and arnica_slew in their own configurations; the extracted-buffer rows of S1.
+   * - C2
+     - The leaf schematics are grids of devices joined by net labels only, so no topology can be seen.
+     - Not done yet. The schematics are unchanged apart from the two estimated wire loads that the drawn amplifier and detector no longer need.
+     - None yet.
+   * - C3
+     - Plain ngspice by hand lacks signoff's ngbehavior=hsa and reads the tt rising settle as 0.776 us instead of 0.699 us.
+     - Decks are run by hand only through ``signoff sim``. tests/run.tcl gives ngspice signoff's start-up lines and fails unless a probe deck shows that they were read. No other script starts ngspice.
+     - ``make test``: the probe passes and 21 cases pass.
+   * - C4
+     - The rising edge draws a spike of 1.4 mA (tt) to 1.7 mA (ff_cold) from vdd_boost, about 40 ns wide.
+     - The settle bench prints the peak current of each boost supply on each edge. The boost's supplies leave in 3 um of metal3 and metal4, and its pull-up band is 1.9 um of metal2 fed by 26 via1 columns. No electromigration rule was checked.
+     - Settle bench on the extracted buffer (signoff/arnica_slew_drawn.toml): pull-up peak 1.13 mA at tt and 1.38 mA at ff_cold on the rise, pull-down peak 0.47 to 0.54 mA on the fall.
+   * - C5
+     - The input node overshoots by about 65 mV on a rising step and undershoots by about 200 mV on a falling one, on its 5 kOhm source.
+     - The settle bench prints the worst excursion of inp from its source on each edge, for the datasheet.
+     - Settle bench on the extracted buffer: 54 to 70 mV on the rise and 199 to 279 mV on the fall over the four corners, largest at ss_cold on the fall.
+   * - C6
+     - The claim that the dead zone clears the buffer's offset plus the detector's mismatch at 3 sigma was checked only through its consequence, the boost current at rest.
+     - The clearance bench reads inp minus fb at rest in the closed loop, opens the loop in the same mismatch sample and finds that sample's two thresholds. Its rows hold the mean minus 3 sigma above zero at every corner and input.
+     - clearance_up and clearance_down in signoff/arnica_slew.toml, 30 samples, extracted leaves, 2026-12-23: narrowest 29.8 mV (pull-up side, ff_cold, vin = 0.5 V) and 39.0 mV (pull-down side, ff_cold, vin = 2.5 V).
+
