@@ -15,4 +15,4 @@ CI runs the four locked corners. Three crossings that the specification's ranges
 | dead-zone ratio, worst of six | 0.994 to 1.008 | 1.004 to 1.007 | 1.004 to 1.007 | 0.8 to 1.2 |
 | boost current at rest, worst of three inputs (uA) | 0.050 | 0.0014 | 0.0014 | at most 10 |
 
-Every block works and every row holds at these crossings. The rising step is the row with the least margin: on the schematic it settled in 0.76 us at ff_hot_low and 0.71 us at tt_passives_low (the run of 2026-12-22), and on the extracted leaves it takes 1.11 and 1.02 us. Both crossings pair fast devices or low passives with a small Cc, where the extra capacitance that the pairs' n-wells put on their tails costs the most (doc/failures/detector-tail-well.md). The locked corners show the same trend at ff_cold (0.48 us on the schematic, 0.73 us extracted). The lowest full-load phase margin of all seven conditions is at ff_hot_low, where gm is high and the load's series resistor is at its low end.
+Every block works and every row holds at these crossings. The rising step is the row with the least margin: on the schematic it settled in 0.76 us at ff_hot_low and 0.71 us at tt_passives_low (the run of 2026-12-22), and on the extracted leaves it takes 1.11 and 1.02 us. Both crossings have low passives, so a small Cc, like ff_cold, where the locked corners show the same loss (0.48 us on the schematic, 0.73 us extracted). The capacitance that the pairs' n-wells put on their tails is the likely cause (doc/failures/detector-tail-well.md), but it was not isolated at these crossings. The lowest full-load phase margin of all seven conditions is at ff_hot_low, where gm is high and the load's series resistor is at its low end.
