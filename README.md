@@ -17,7 +17,7 @@ arnica-slew is a gamma reference buffer for the lower half of an LCD gamma ladde
              +-------------------------+-------------------------------------------------+--> out
 ```
 
-The four leaf cells are xschem schematics in cells/. The top level, `arnica_slew` in spice/arnica_slew.spice, is a hand-written SPICE subcircuit that wires them and carries the wire loads between them, taken from the extraction of the drawn buffer. Every cell and the top are drawn by Magic Tcl scripts in layout/ (doc/layout.md), in 245 x 359 um (87,885 um2).
+The four leaf cells are xschem schematics in cells/. The top level, `arnica_slew` in spice/arnica_slew.spice, is a hand-written SPICE subcircuit that wires them and carries the wire loads between them, taken from the extraction of the drawn buffer. Every cell and the top are drawn by Magic Tcl scripts in layout/ (doc/layout.md), in 249 x 353 um (87,885 um2).
 
 ![The drawn buffer](doc/layout.png)
 

@@ -6,7 +6,7 @@ The whole buffer is drawn in Magic Tcl, one short script a cell in layout/, from
 
 | Cell | Script | Size (um) | Area (um2) | What sets its shape |
 |---|---|---|---|---|
-| arnica_slew | layout/arnica_slew.tcl | 245 x 359 | 87,885 | the detector's column beside the amplifier, the bias and the boost |
+| arnica_slew | layout/arnica_slew.tcl | 249 x 353 | 87,885 | the detector's column beside the amplifier, the bias and the boost |
 | amplifier | layout/amplifier.tcl | 144 x 139 | 20,016 | the class-A pull-up, 165 fingers of 4/8 under the four MIM units of Cc |
 | detector | layout/detector.tcl | 35.6 x 321.2 | 11,444 | the skewed row of 90 units of 2/8 |
 | bias | layout/bias.tcl | 128.6 x 44.0 | 5,656 | the vbp diode, 11 fingers of 4/8 |
