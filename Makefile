@@ -41,7 +41,7 @@ build/gds/%.gds: layout/%.tcl layout/draw.tcl
 # Magic plots only through a display, so it runs on a virtual one; ImageMagick makes the PNG.
 picture: build/gds/arnica_slew.gds
 	cd build/gds && xvfb-run -a $(subst -dnull,-d XR,$(MAGIC)) $(CURDIR)/layout/picture.tcl < /dev/null > picture.log 2>&1
-	convert build/gds/arnica_slew.pnm -resize 800x800 -strip doc/layout.png
+	/usr/bin/convert build/gds/arnica_slew.pnm -resize 800x800 -strip doc/layout.png
 
 # wiring between the cells, for the estimates in spice/arnica_slew.spice
 wire-loads: netlists layout

@@ -3,9 +3,11 @@
 set -euo pipefail
 
 missing=()
-for tool in make tclsh rsync stdbuf xvfb-run convert; do
+for tool in make tclsh rsync stdbuf xvfb-run; do
   command -v "$tool" >/dev/null || missing+=("$tool")
 done
+# ImageMagick's own convert, which a stand-in earlier on PATH can hide
+[ -x /usr/bin/convert ] || missing+=(imagemagick)
 if [ ${#missing[@]} -gt 0 ]; then
   apt-get update -qq
   apt-get install -y -qq make tcl rsync coreutils xvfb xauth imagemagick

@@ -94,7 +94,7 @@ The project needs `signoff`, the sign-off command installed on the machine, toge
 
 `make layout` builds the GDS of every cell into build/gds/, `make picture` plots doc/layout.png from it (Magic on a virtual display, converted by ImageMagick), `make wire-loads` prints the wiring between cells for spice/arnica_slew.spice, and `make crossings` runs the corner crossings.
 
-CI (.ci/run) installs what it uses, builds the netlists and layouts from source, runs `signoff run` on each configuration in signoff/, prints the open items and runs `make test`. It took 12 minutes of wall time on 8 cores, about 90 CPU-minutes, on 2026-12-23.
+CI (.ci/run) installs what it uses, builds the netlists and layouts from source, runs `signoff run` on each configuration in signoff/, prints the open items and runs `make test`. Its longest part, `signoff run signoff/arnica_slew.toml` with its planted fault, took 12 minutes of wall time on 8 cores and about 90 CPU-minutes on 2026-12-23.
 
 ## Layout of the repository
 
