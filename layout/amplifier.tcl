@@ -4,17 +4,9 @@ source [file join [file dirname [info script]] draw.tcl]
 load amplifier
 snap internal
 
-# Magic lists a cell's children alphabetically, so device can read another device's box.
-# The centre is read back from the instance by name instead.
-proc place {type name x y args} {
-  device $type $name $x $y {*}$args
-  lassign [cellname property [instance list celldef $name] FIXED_BBOX] x0 y0
-  list [expr {$x - $x0 * 0.005}] [expr {$y - $y0 * 0.005}]
-}
-
 # a g5v0d10v5 array of m rows of nf fingers in one guard ring
 proc fet {type name x y w l nf m} {
-  lassign [place ${type}_g5v0d10v5 $name $x $y w $w l $l nf $nf m $m guard 1 \
+  lassign [device ${type}_g5v0d10v5 $name $x $y w $w l $l nf $nf m $m guard 1 \
     viagb 0 viagt 0 viagl 100 viagr 100] cx cy
   dict create cx $cx cy $cy w $w l $l nf $nf m $m pitch [expr {$l + 0.29}] \
     gap [expr {$type eq "pfet" ? 1.18 : 1.09}] half [expr {($nf * ($l + 0.29) + 1.34) / 2}]
@@ -230,7 +222,7 @@ rect metal1 117 [expr {$s0 + 10.21}] 118 23
 cut {via1 via2} 117.5 22.5
 
 # nulling resistor, 28 um of res_high_po 1.41 um wide
-place res_high_po_1p41 xzero 122 25 l 28 guard 1 viagl 100 viagr 100
+device res_high_po_1p41 xzero 122 25 l 28 guard 1 viagl 100 viagr 100
 rect metal1 122.8 22 123.74 26
 cut {via1 via2} 123.27 22.5
 cut {via1 via2 via3} 123.27 56.6
@@ -272,7 +264,7 @@ rect metal2 137.5 [expr {$s0 + 5.3}] 140.5 137
 # reaches 28.06 um left of and 26.6 um below the point it is placed at.
 set mx 113.64
 set my 108
-place cap_mim_m3_1 xcc $mx $my w 25 l 25 nx 2 ny 2 bconnect 0 tconnect 1
+device cap_mim_m3_1 xcc $mx $my w 25 l 25 nx 2 ny 2 bconnect 0 tconnect 1
 rect metal3 [expr {$mx - 28.06}] [expr {$my - 26.6}] 140.5 [expr {$my + 25.4}]
 rect via2 139.4 [expr {$my - 26}] 140.3 [expr {$my + 25}]
 rect metal4 [expr {$mx - 27.665}] [expr {$my - 0.96}] 142.5 [expr {$my - 0.24}]

@@ -32,16 +32,6 @@ proc row_order {units} {
   concat $left $odd [lreverse $left]
 }
 
-# Place a generator by the lower-left of its fixed box and return its centre. The cell
-# is looked up by instance name, because the last child that Magic lists is not always
-# the one just placed.
-proc place {type name x y args} {
-  box ${x}um ${y}um ${x}um ${y}um
-  magic::gencell sky130::sky130_fd_pr__$type $name {*}$args
-  lassign [cellname property [instance list celldef $name] FIXED_BBOX] x0 y0
-  list [expr {$x - $x0 * 0.005}] [expr {$y - $y0 * 0.005}]
-}
-
 # A stack of m units along y, as the generator draws it with m > 1 (measured):
 # pitch w + 1.18 (pfet) or w + 1.09 (nfet), strips at l/2 + 0.145 either side,
 # gate pads at w/2 + 0.205..0.435 (pfet) or 0.16..0.39 (nfet) above and below
@@ -59,7 +49,7 @@ proc stack {array type name x y w l m} {
   upvar $array a
   set guard {guard 1 viagb 0 viagt 0 viagl 100 viagr 100}
   set left [expr {$x - $l / 2.0 - 0.815}]
-  lassign [place ${type}_g5v0d10v5 $name $left $y w $w l $l nf 1 m $m {*}$guard] a(cx) a(cy)
+  lassign [device ${type}_g5v0d10v5 $name $left $y w $w l $l nf 1 m $m {*}$guard] a(cx) a(cy)
   array set a [list w [expr {double($w)}] l [expr {double($l)}] m $m pitch [pitch $type $w]]
   if {$type eq "pfet"} {
     array set a {pad0 0.205 pad1 0.435}

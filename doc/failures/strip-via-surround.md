@@ -1,6 +1,6 @@
 # Via1 on source and drain strips failed its surround at some places
 
-Via1 on the generators' 0.23 um metal1 strips was painted 0.26 um wide, as on the boost cell. On the amplifier's input pair, 16 corners failed Magic's rule that metal1 must overlap via1 by 0.03 um in one direction (via.5a - via.4a), only on two 3.8 um long vias, while vias of other lengths on the same strips passed.
+Found by Magic's DRC in `signoff run signoff/amplifier.toml` on 2026-12-23, on the layout alone. Via1 on the generators' 0.23 um metal1 strips was painted 0.26 um wide, as on the boost cell. On the amplifier's input pair, 16 corners failed Magic's rule that metal1 must overlap via1 by 0.03 um in one direction (via.5a - via.4a), only on two 3.8 um long vias, while vias of other lengths on the same strips passed.
 
 Cause: Magic places the via1 cuts on a fixed grid, so the last cut of a long via can land within 0.03 um of the via's end, and beyond that end only the 0.23 um strip continues, narrower than the via. Whether a via fails depends on where it sits.
 
