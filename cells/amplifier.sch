@@ -4,15 +4,15 @@ K {}
 V {}
 S {}
 E {}
-T {amplifier: two-stage Miller, PMOS input} -160 -340 0 0 0.5 0.5 {}
-C {iopin.sym} -120 -300 0 0 {name=p1 lab=vdd}
-C {iopin.sym} -120 -270 0 0 {name=p2 lab=vss}
-C {ipin.sym} -120 -240 0 0 {name=p3 lab=inp}
-C {ipin.sym} -120 -210 0 0 {name=p4 lab=fb}
-C {opin.sym} -120 -180 0 0 {name=p5 lab=out}
-C {ipin.sym} -120 -150 0 0 {name=p6 lab=vbp}
-C {ipin.sym} -120 -120 0 0 {name=p7 lab=en_n}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 -240 0 0 {name=MTAIL
+T {amplifier: two-stage Miller, PMOS input} -560 -600 0 0 0.5 0.5 {}
+C {iopin.sym} -560 -480 0 1 {name=p1 lab=vdd}
+C {iopin.sym} -560 240 0 1 {name=p2 lab=vss}
+C {ipin.sym} -560 -160 0 0 {name=p3 lab=inp}
+C {ipin.sym} -560 -240 0 0 {name=p4 lab=fb}
+C {opin.sym} 1600 -120 0 0 {name=p5 lab=out}
+C {ipin.sym} -560 -400 0 0 {name=p6 lab=vbp}
+C {ipin.sym} -560 -80 0 0 {name=p7 lab=en_n}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 180 -400 0 0 {name=MTAIL
 W=104
 L=8
 nf=26
@@ -26,12 +26,8 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 220 -270 0 1 {name=l1 lab=vdd}
-C {lab_pin.sym} 220 -210 0 1 {name=l2 lab=tail}
-C {lab_pin.sym} 180 -240 0 0 {name=l3 lab=vbp}
-C {lab_pin.sym} 220 -240 0 1 {name=l4 lab=vdd}
-T {26 units, 24 uA: 4.6 V/us into Cc} 240 -200 0 0 0.22 0.22 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 620 -240 0 0 {name=M1
+T {26 units, 24 uA: 4.6 V/us into Cc} 220 -365 0 0 0.22 0.22 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 60 -240 0 0 {name=M1
 W=52
 L=11
 nf=2
@@ -45,12 +41,8 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 640 -270 0 1 {name=l5 lab=tail}
-C {lab_pin.sym} 640 -210 0 1 {name=l6 lab=d1}
-C {lab_pin.sym} 600 -240 0 0 {name=l7 lab=fb}
-C {lab_pin.sym} 640 -240 0 1 {name=l8 lab=tail}
-T {572 um2 a side, 3 sigma near 2 mV; W/L 4.7 keeps tail headroom; well on tail} 660 -200 0 0 0.22 0.22 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1040 -240 0 0 {name=M2
+T {572 um2 a side, 3 sigma near 2 mV; W/L 4.7 keeps tail headroom; well on tail} -520 -230 0 0 0.22 0.22 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 340 -240 0 1 {name=M2
 W=52
 L=11
 nf=2
@@ -64,12 +56,8 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 1060 -270 0 1 {name=l9 lab=tail}
-C {lab_pin.sym} 1060 -210 0 1 {name=l10 lab=gate}
-C {lab_pin.sym} 1020 -240 0 0 {name=l11 lab=inp}
-C {lab_pin.sym} 1060 -240 0 1 {name=l12 lab=tail}
-T {pair, inp side} 1080 -200 0 0 0.22 0.22 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1460 -240 0 0 {name=M3
+T {pair, inp side} 370 -225 0 0 0.22 0.22 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 80 0 1 {name=M3
 W=24
 L=16
 nf=2
@@ -83,12 +71,8 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 1480 -270 0 1 {name=l13 lab=d1}
-C {lab_pin.sym} 1480 -210 0 1 {name=l14 lab=vss}
-C {lab_pin.sym} 1440 -240 0 0 {name=l15 lab=d1}
-C {lab_pin.sym} 1480 -240 0 1 {name=l16 lab=vss}
-T {384 um2 at W/L 1.5: gm under the pair's, so its mismatch adds little} 1500 -200 0 0 0.22 0.22 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 -40 0 0 {name=M4
+T {384 um2 at W/L 1.5: gm under the pair's, so its mismatch adds little} -380 130 0 0 0.22 0.22 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 80 0 0 {name=M4
 W=24
 L=16
 nf=2
@@ -102,12 +86,8 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 220 -70 0 1 {name=l17 lab=gate}
-C {lab_pin.sym} 220 -10 0 1 {name=l18 lab=vss}
-C {lab_pin.sym} 180 -40 0 0 {name=l19 lab=d1}
-C {lab_pin.sym} 220 -40 0 1 {name=l20 lab=vss}
-T {mirror load} 240 0 0 0 0.22 0.22 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 620 -40 0 0 {name=M5
+T {mirror load} 340 130 0 0 0.22 0.22 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1280 -40 0 0 {name=M5
 W=200
 L=1
 nf=20
@@ -121,12 +101,8 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 640 -70 0 1 {name=l21 lab=out}
-C {lab_pin.sym} 640 -10 0 1 {name=l22 lab=vss}
-C {lab_pin.sym} 600 -40 0 0 {name=l23 lab=gate}
-C {lab_pin.sym} 640 -40 0 1 {name=l24 lab=vss}
-T {gm2 near 2 mS puts the output pole near 3 MHz} 660 0 0 0 0.22 0.22 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1040 -40 0 0 {name=M6
+T {gm2 near 2 mS puts the output pole near 3 MHz} 1320 -5 0 0 0.22 0.22 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1280 -400 0 0 {name=M6
 W=660
 L=8
 nf=165
@@ -140,37 +116,22 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 1060 -70 0 1 {name=l25 lab=vdd}
-C {lab_pin.sym} 1060 -10 0 1 {name=l26 lab=out}
-C {lab_pin.sym} 1020 -40 0 0 {name=l27 lab=vbp}
-C {lab_pin.sym} 1060 -40 0 1 {name=l28 lab=vdd}
-T {165 units, 150 uA class-A pull-up} 1080 0 0 0 0.22 0.22 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1460 -40 0 0 {name=RZ
+T {165 units, 150 uA class-A pull-up} 1320 -365 0 0 0.22 0.22 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 480 -130 2 0 {name=RZ
 L=28
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1460 -70 0 1 {name=l29 lab=gate}
-C {lab_pin.sym} 1460 -10 0 1 {name=l30 lab=zero}
-C {lab_pin.sym} 1440 -40 0 0 {name=l31 lab=vss}
-T {6.7 kOhm: zero near 5 MHz offsets the full load's output pole; 1.41 um wide, since a 0.35 um head alone is 717 Ohm} 1500 0 0 0 0.22 0.22 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 160 0 0 {name=CC1 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
-C {lab_pin.sym} 200 130 0 1 {name=l32 lab=zero}
-C {lab_pin.sym} 200 190 0 1 {name=l33 lab=out}
-T {Cc of four 1.3 pF units} 240 200 0 0 0.22 0.22 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 620 160 0 0 {name=CC2 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
-C {lab_pin.sym} 620 130 0 1 {name=l34 lab=zero}
-C {lab_pin.sym} 620 190 0 1 {name=l35 lab=out}
-T {Cc unit} 660 200 0 0 0.22 0.22 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 160 0 0 {name=CC3 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1040 130 0 1 {name=l36 lab=zero}
-C {lab_pin.sym} 1040 190 0 1 {name=l37 lab=out}
-T {Cc unit} 1080 200 0 0 0.22 0.22 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 160 0 0 {name=CC4 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1460 130 0 1 {name=l38 lab=zero}
-C {lab_pin.sym} 1460 190 0 1 {name=l39 lab=out}
-T {Cc unit} 1500 200 0 0 0.22 0.22 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 360 0 0 {name=MOFF
+T {6.7 kOhm: zero near 5 MHz offsets the full load's output pole; 1.41 um wide, since a 0.35 um head alone is 717 Ohm} 520 -105 0 0 0.22 0.22 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -250 0 0 {name=CC1 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+T {Cc of four 1.3 pF units} 615 -190 0 0 0.22 0.22 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 760 -250 0 0 {name=CC2 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+T {Cc unit} 775 -190 0 0 0.22 0.22 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 920 -250 0 0 {name=CC3 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+T {Cc unit} 935 -190 0 0 0.22 0.22 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 -250 0 0 {name=CC4 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+T {Cc unit} 1095 -190 0 0 0.22 0.22 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 880 40 0 0 {name=MOFF
 W=2
 L=0.5
 nf=1
@@ -184,8 +145,78 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 220 330 0 1 {name=l40 lab=gate}
-C {lab_pin.sym} 220 390 0 1 {name=l41 lab=vss}
-C {lab_pin.sym} 180 360 0 0 {name=l42 lab=en_n}
-C {lab_pin.sym} 220 360 0 1 {name=l43 lab=vss}
-T {holds the second stage off when disabled} 240 400 0 0 0.22 0.22 {}
+T {holds the second stage off when disabled} 920 85 0 0 0.22 0.22 {}
+N -560 -480 200 -480 {lab=vdd}
+N 200 -480 1300 -480 {lab=vdd}
+N -560 240 80 240 {lab=vss}
+N 80 240 320 240 {lab=vss}
+N 320 240 900 240 {lab=vss}
+N 900 240 1300 240 {lab=vss}
+N 200 -400 200 -430 {lab=vdd}
+N 200 -430 200 -480 {lab=vdd}
+N -560 -400 160 -400 {lab=vbp}
+N 200 -370 200 -320 {lab=tail}
+N 80 -240 80 -270 {lab=tail}
+N 80 -270 80 -320 {lab=tail}
+N 80 -320 200 -320 {lab=tail}
+N 200 -320 320 -320 {lab=tail}
+N 320 -320 320 -270 {lab=tail}
+N 320 -270 320 -240 {lab=tail}
+C {lab_pin.sym} 200 -320 0 1 {name=l1 sig_type=std_logic lab=tail}
+N -560 -240 40 -240 {lab=fb}
+N 360 -240 400 -240 {lab=inp}
+C {lab_pin.sym} 400 -240 0 1 {name=l2 sig_type=std_logic lab=inp}
+N 80 -210 80 0 {lab=d1}
+N 80 0 80 50 {lab=d1}
+N 80 0 200 0 {lab=d1}
+N 200 0 200 80 {lab=d1}
+N 120 80 200 80 {lab=d1}
+N 200 80 280 80 {lab=d1}
+C {lab_pin.sym} 80 0 0 0 {name=l3 sig_type=std_logic lab=d1}
+N 80 80 80 110 {lab=vss}
+N 80 110 80 240 {lab=vss}
+N 320 80 320 110 {lab=vss}
+N 320 110 320 240 {lab=vss}
+N 320 -210 320 -40 {lab=gate}
+N 320 -40 320 50 {lab=gate}
+N 320 -40 400 -40 {lab=gate}
+N 400 -40 480 -40 {lab=gate}
+N 480 -40 900 -40 {lab=gate}
+N 900 -40 1260 -40 {lab=gate}
+C {lab_pin.sym} 400 -40 0 1 {name=l4 sig_type=std_logic lab=gate}
+N 480 -40 480 -100 {lab=gate}
+N 500 -130 540 -130 {lab=vss}
+C {lab_pin.sym} 540 -130 0 1 {name=l5 sig_type=std_logic lab=vss}
+N 480 -160 480 -300 {lab=zero}
+N 480 -300 600 -300 {lab=zero}
+N 600 -300 760 -300 {lab=zero}
+N 760 -300 920 -300 {lab=zero}
+N 920 -300 1080 -300 {lab=zero}
+C {lab_pin.sym} 480 -300 0 0 {name=l6 sig_type=std_logic lab=zero}
+N 600 -300 600 -280 {lab=zero}
+N 760 -300 760 -280 {lab=zero}
+N 920 -300 920 -280 {lab=zero}
+N 1080 -300 1080 -280 {lab=zero}
+N 600 -220 600 -200 {lab=out}
+N 760 -220 760 -200 {lab=out}
+N 920 -220 920 -200 {lab=out}
+N 1080 -220 1080 -200 {lab=out}
+N 600 -200 760 -200 {lab=out}
+N 760 -200 920 -200 {lab=out}
+N 920 -200 1080 -200 {lab=out}
+N 1080 -200 1300 -200 {lab=out}
+N 1300 -400 1300 -430 {lab=vdd}
+N 1300 -430 1300 -480 {lab=vdd}
+N 1220 -400 1260 -400 {lab=vbp}
+C {lab_pin.sym} 1220 -400 0 0 {name=l7 sig_type=std_logic lab=vbp}
+N 1300 -370 1300 -200 {lab=out}
+N 1300 -200 1300 -120 {lab=out}
+N 1300 -120 1300 -70 {lab=out}
+N 1300 -120 1600 -120 {lab=out}
+N 1300 -40 1300 -10 {lab=vss}
+N 1300 -10 1300 240 {lab=vss}
+N 900 -40 900 10 {lab=gate}
+N 900 40 900 70 {lab=vss}
+N 900 70 900 240 {lab=vss}
+N 820 40 860 40 {lab=en_n}
+C {lab_pin.sym} 820 40 0 0 {name=l8 sig_type=std_logic lab=en_n}
