@@ -4,15 +4,15 @@ K {}
 V {}
 S {}
 E {}
-T {bias: 10 uA reference, PMOS mirror and enable} -160 -340 0 0 0.5 0.5 {}
-C {iopin.sym} -120 -300 0 0 {name=p1 lab=vdd}
-C {iopin.sym} -120 -270 0 0 {name=p2 lab=vss}
-C {ipin.sym} -120 -240 0 0 {name=p3 lab=ibias}
-C {ipin.sym} -120 -210 0 0 {name=p4 lab=en}
-C {opin.sym} -120 -180 0 0 {name=p5 lab=vbp}
-C {opin.sym} -120 -150 0 0 {name=p6 lab=vbn}
-C {opin.sym} -120 -120 0 0 {name=p7 lab=en_n}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 -240 0 0 {name=MREF
+T {bias: 10 uA reference, PMOS mirror and enable} 0 -720 0 0 0.5 0.5 {}
+C {iopin.sym} 0 -600 0 1 {name=p1 lab=vdd}
+C {iopin.sym} 0 100 0 1 {name=p2 lab=vss}
+C {ipin.sym} 440 -180 0 0 {name=p3 lab=ibias}
+C {ipin.sym} 100 -300 0 0 {name=p4 lab=en}
+C {opin.sym} 1800 -250 0 0 {name=p5 lab=vbp}
+C {opin.sym} 1800 -90 0 0 {name=p6 lab=vbn}
+C {opin.sym} 1800 0 0 0 {name=p7 lab=en_n}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 620 0 0 1 {name=MREF
 W=10
 L=8
 nf=1
@@ -26,12 +26,8 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 220 -270 0 1 {name=l1 lab=ibias}
-C {lab_pin.sym} 220 -210 0 1 {name=l2 lab=vss}
-C {lab_pin.sym} 180 -240 0 0 {name=l3 lab=vbn}
-C {lab_pin.sym} 220 -240 0 1 {name=l4 lab=vss}
-T {reference, L = 8 like every mirror of it} 240 -200 0 0 0.22 0.22 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 620 -240 0 0 {name=MCLOSE
+T {reference, L = 8 like every mirror of it} 590 -80 0 1 0.22 0.22 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 850 -150 0 1 {name=MCLOSE
 W=4
 L=0.5
 nf=1
@@ -45,12 +41,8 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 640 -270 0 1 {name=l5 lab=ibias}
-C {lab_pin.sym} 640 -210 0 1 {name=l6 lab=vbn}
-C {lab_pin.sym} 600 -240 0 0 {name=l7 lab=en}
-C {lab_pin.sym} 640 -240 0 1 {name=l8 lab=vss}
-T {closes the reference diode when enabled} 660 -200 0 0 0.22 0.22 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1040 -240 0 0 {name=MOFFN
+T {closes the reference diode when enabled} 820 -215 0 1 0.22 0.22 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1380 0 0 1 {name=MOFFN
 W=2
 L=0.5
 nf=1
@@ -64,12 +56,8 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 1060 -270 0 1 {name=l9 lab=vbn}
-C {lab_pin.sym} 1060 -210 0 1 {name=l10 lab=vss}
-C {lab_pin.sym} 1020 -240 0 0 {name=l11 lab=en_n}
-C {lab_pin.sym} 1060 -240 0 1 {name=l12 lab=vss}
-T {holds vbn at vss when disabled} 1080 -200 0 0 0.22 0.22 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1460 -240 0 0 {name=MOFFI
+T {holds vbn at vss when disabled} 1370 -55 0 0 0.22 0.22 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 580 -500 0 0 {name=MOFFI
 W=4
 L=0.5
 nf=1
@@ -83,12 +71,8 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 1480 -270 0 1 {name=l13 lab=vdd}
-C {lab_pin.sym} 1480 -210 0 1 {name=l14 lab=ibias}
-C {lab_pin.sym} 1440 -240 0 0 {name=l15 lab=en}
-C {lab_pin.sym} 1480 -240 0 1 {name=l16 lab=vdd}
-T {returns the reference to vdd when disabled, so it stops drawing} 1500 -200 0 0 0.22 0.22 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 -40 0 0 {name=MSINK
+T {returns the reference to vdd when disabled, so it stops drawing} 610 -455 0 0 0.22 0.22 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1040 0 0 0 {name=MSINK
 W=10
 L=8
 nf=1
@@ -102,12 +86,8 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 220 -70 0 1 {name=l17 lab=vbp}
-C {lab_pin.sym} 220 -10 0 1 {name=l18 lab=vss}
-C {lab_pin.sym} 180 -40 0 0 {name=l19 lab=vbn}
-C {lab_pin.sym} 220 -40 0 1 {name=l20 lab=vss}
-T {1:1 with MREF, 10 uA into MPREF} 240 0 0 0 0.22 0.22 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 620 -40 0 0 {name=MPREF
+T {1:1 with MREF, 10 uA into MPREF} 1070 -55 0 0 0.22 0.22 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1040 -500 0 0 {name=MPREF
 W=44
 L=8
 nf=11
@@ -121,12 +101,8 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 640 -70 0 1 {name=l21 lab=vdd}
-C {lab_pin.sym} 640 -10 0 1 {name=l22 lab=vbp}
-C {lab_pin.sym} 600 -40 0 0 {name=l23 lab=vbp}
-C {lab_pin.sym} 640 -40 0 1 {name=l24 lab=vdd}
-T {11 units of 4/8: 0.91 uA a unit} 660 0 0 0 0.22 0.22 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1040 -40 0 0 {name=MPOFF
+T {11 units of 4/8: 0.91 uA a unit} 1070 -455 0 0 0.22 0.22 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1280 -500 0 0 {name=MPOFF
 W=4
 L=0.5
 nf=1
@@ -140,12 +116,8 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 1060 -70 0 1 {name=l25 lab=vdd}
-C {lab_pin.sym} 1060 -10 0 1 {name=l26 lab=vbp}
-C {lab_pin.sym} 1020 -40 0 0 {name=l27 lab=en}
-C {lab_pin.sym} 1060 -40 0 1 {name=l28 lab=vdd}
-T {holds vbp at vdd when disabled} 1080 0 0 0 0.22 0.22 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1460 -40 0 0 {name=MDECAP
+T {holds vbp at vdd when disabled} 1310 -455 0 0 0.22 0.22 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1520 -500 0 0 {name=MDECAP
 W=20
 L=10
 nf=1
@@ -159,12 +131,8 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 1480 -70 0 1 {name=l29 lab=vdd}
-C {lab_pin.sym} 1480 -10 0 1 {name=l30 lab=vdd}
-C {lab_pin.sym} 1440 -40 0 0 {name=l31 lab=vbp}
-C {lab_pin.sym} 1480 -40 0 1 {name=l32 lab=vdd}
-T {200 um2 of gate keeps output kicks off vbp} 1500 0 0 0 0.22 0.22 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 160 0 0 {name=MINVP
+T {200 um2 of gate keeps output kicks off vbp} 1550 -425 0 0 0.22 0.22 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 220 -500 0 0 {name=MINVP
 W=4
 L=0.5
 nf=1
@@ -178,12 +146,8 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 220 130 0 1 {name=l33 lab=vdd}
-C {lab_pin.sym} 220 190 0 1 {name=l34 lab=en_n}
-C {lab_pin.sym} 180 160 0 0 {name=l35 lab=en}
-C {lab_pin.sym} 220 160 0 1 {name=l36 lab=vdd}
-T {enable inverter} 240 200 0 0 0.22 0.22 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 620 160 0 0 {name=MINVN
+T {enable inverter} 250 -455 0 0 0.22 0.22 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 220 0 0 0 {name=MINVN
 W=2
 L=0.5
 nf=1
@@ -197,8 +161,97 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 640 130 0 1 {name=l37 lab=en_n}
-C {lab_pin.sym} 640 190 0 1 {name=l38 lab=vss}
-C {lab_pin.sym} 600 160 0 0 {name=l39 lab=en}
-C {lab_pin.sym} 640 160 0 1 {name=l40 lab=vss}
-T {enable inverter} 660 200 0 0 0.22 0.22 {}
+T {enable inverter} 250 -55 0 0 0.22 0.22 {}
+N 0 -600 240 -600 {lab=vdd}
+N 240 -600 340 -600 {lab=vdd}
+N 340 -600 600 -600 {lab=vdd}
+N 600 -600 700 -600 {lab=vdd}
+N 700 -600 1060 -600 {lab=vdd}
+N 1060 -600 1160 -600 {lab=vdd}
+N 1160 -600 1300 -600 {lab=vdd}
+N 1300 -600 1400 -600 {lab=vdd}
+N 1400 -600 1540 -600 {lab=vdd}
+N 1540 -600 1640 -600 {lab=vdd}
+N 0 100 240 100 {lab=vss}
+N 240 100 340 100 {lab=vss}
+N 340 100 500 100 {lab=vss}
+N 500 100 600 100 {lab=vss}
+N 600 100 730 100 {lab=vss}
+N 730 100 1060 100 {lab=vss}
+N 1060 100 1160 100 {lab=vss}
+N 1160 100 1260 100 {lab=vss}
+N 1260 100 1360 100 {lab=vss}
+N 240 -530 240 -600 {lab=vdd}
+N 240 -500 340 -500 {lab=vdd}
+N 340 -500 340 -600 {lab=vdd}
+N 240 30 240 100 {lab=vss}
+N 240 0 340 0 {lab=vss}
+N 340 0 340 100 {lab=vss}
+N 100 -300 180 -300 {lab=en}
+N 200 -500 180 -500 {lab=en}
+N 180 -500 180 -300 {lab=en}
+N 180 -300 180 0 {lab=en}
+N 180 0 200 0 {lab=en}
+N 240 -470 240 -100 {lab=en_n}
+N 240 -30 240 -100 {lab=en_n}
+N 240 -100 290 -100 {lab=en_n}
+N 180 -300 540 -300 {lab=en}
+N 540 -300 890 -300 {lab=en}
+N 890 -300 1240 -300 {lab=en}
+N 560 -500 540 -500 {lab=en}
+N 540 -500 540 -300 {lab=en}
+N 600 -530 600 -600 {lab=vdd}
+N 600 -500 700 -500 {lab=vdd}
+N 700 -500 700 -600 {lab=vdd}
+N 600 -470 600 -180 {lab=ibias}
+N 600 -30 600 -180 {lab=ibias}
+N 440 -180 600 -180 {lab=ibias}
+N 600 -180 830 -180 {lab=ibias}
+N 600 30 600 100 {lab=vss}
+N 600 0 500 0 {lab=vss}
+N 500 0 500 100 {lab=vss}
+N 890 -300 890 -150 {lab=en}
+N 890 -150 870 -150 {lab=en}
+N 830 -150 730 -150 {lab=vss}
+N 730 -150 730 100 {lab=vss}
+N 830 -120 830 -90 {lab=vbn}
+N 830 -90 830 0 {lab=vbn}
+N 640 0 830 0 {lab=vbn}
+N 830 0 1020 0 {lab=vbn}
+N 830 -90 1360 -90 {lab=vbn}
+N 1360 -90 1800 -90 {lab=vbn}
+N 1020 -500 1000 -500 {lab=vbp}
+N 1000 -500 1000 -400 {lab=vbp}
+N 1000 -400 1060 -400 {lab=vbp}
+N 1060 -470 1060 -400 {lab=vbp}
+N 1060 -400 1060 -250 {lab=vbp}
+N 1060 -250 1060 -30 {lab=vbp}
+N 1060 -530 1060 -600 {lab=vdd}
+N 1060 -500 1160 -500 {lab=vdd}
+N 1160 -500 1160 -600 {lab=vdd}
+N 1060 30 1060 100 {lab=vss}
+N 1060 0 1160 0 {lab=vss}
+N 1160 0 1160 100 {lab=vss}
+N 1260 -500 1240 -500 {lab=en}
+N 1240 -500 1240 -300 {lab=en}
+N 1300 -530 1300 -600 {lab=vdd}
+N 1300 -500 1400 -500 {lab=vdd}
+N 1400 -500 1400 -600 {lab=vdd}
+N 1300 -470 1300 -250 {lab=vbp}
+N 1060 -250 1300 -250 {lab=vbp}
+N 1300 -250 1480 -250 {lab=vbp}
+N 1480 -250 1800 -250 {lab=vbp}
+N 1360 -30 1360 -90 {lab=vbn}
+N 1360 30 1360 100 {lab=vss}
+N 1360 0 1260 0 {lab=vss}
+N 1260 0 1260 100 {lab=vss}
+N 1400 0 1800 0 {lab=en_n}
+N 1500 -500 1480 -500 {lab=vbp}
+N 1480 -500 1480 -250 {lab=vbp}
+N 1540 -530 1540 -600 {lab=vdd}
+N 1540 -500 1640 -500 {lab=vdd}
+N 1640 -500 1640 -600 {lab=vdd}
+N 1540 -470 1540 -440 {lab=vdd}
+N 1540 -440 1640 -440 {lab=vdd}
+N 1640 -440 1640 -500 {lab=vdd}
+C {lab_pin.sym} 290 -100 0 1 {name=l1 lab=en_n}

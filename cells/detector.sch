@@ -4,16 +4,16 @@ K {}
 V {}
 S {}
 E {}
-T {detector: pair, diode loads and two skewed comparators} -160 -340 0 0 0.5 0.5 {}
-C {iopin.sym} -120 -300 0 0 {name=p1 lab=vdd}
-C {iopin.sym} -120 -270 0 0 {name=p2 lab=vss}
-C {ipin.sym} -120 -240 0 0 {name=p3 lab=inp}
-C {ipin.sym} -120 -210 0 0 {name=p4 lab=fb}
-C {ipin.sym} -120 -180 0 0 {name=p5 lab=vbp}
-C {ipin.sym} -120 -150 0 0 {name=p6 lab=en_n}
-C {opin.sym} -120 -120 0 0 {name=p7 lab=pull_up_n}
-C {opin.sym} -120 -90 0 0 {name=p8 lab=pull_down}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 -240 0 0 {name=M4
+T {detector: pair, diode loads and two skewed comparators} 0 -720 0 0 0.5 0.5 {}
+C {iopin.sym} 0 -600 0 1 {name=p1 lab=vdd}
+C {iopin.sym} 0 100 0 1 {name=p2 lab=vss}
+C {ipin.sym} 440 -250 0 0 {name=p3 lab=inp}
+C {ipin.sym} 440 -360 0 0 {name=p4 lab=fb}
+C {ipin.sym} 440 -400 0 0 {name=p5 lab=vbp}
+C {ipin.sym} 100 -250 0 0 {name=p6 lab=en_n}
+C {opin.sym} 2720 -300 0 0 {name=p7 lab=pull_up_n}
+C {opin.sym} 2720 -200 0 0 {name=p8 lab=pull_down}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 740 -500 0 0 {name=M4
 W=88
 L=8
 nf=44
@@ -27,12 +27,8 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 220 -270 0 1 {name=l1 lab=vdd}
-C {lab_pin.sym} 220 -210 0 1 {name=l2 lab=tail}
-C {lab_pin.sym} 180 -240 0 0 {name=l3 lab=vbp}
-C {lab_pin.sym} 220 -240 0 1 {name=l4 lab=vdd}
-T {44 units of 2/8, 24 uA; small units move delta in 12 mV steps} 240 -200 0 0 0.22 0.22 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 620 -240 0 0 {name=M5
+T {44 units of 2/8, 24 uA; small units move delta in 12 mV steps} 770 -455 0 0 0.22 0.22 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 560 -250 0 0 {name=M5
 W=80
 L=8
 nf=4
@@ -46,12 +42,8 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 640 -270 0 1 {name=l5 lab=tail}
-C {lab_pin.sym} 640 -210 0 1 {name=l6 lab=d7}
-C {lab_pin.sym} 600 -240 0 0 {name=l7 lab=inp}
-C {lab_pin.sym} 640 -240 0 1 {name=l8 lab=tail}
-T {gm near 90 uS sets the dead zone, and 640 um2 keeps its offset small} 660 -200 0 0 0.22 0.22 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1040 -240 0 0 {name=M6
+T {gm near 90 uS sets the dead zone, and 640 um2 keeps its offset small} 590 -190 0 0 0.22 0.22 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 960 -250 0 1 {name=M6
 W=80
 L=8
 nf=4
@@ -65,12 +57,8 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 1060 -270 0 1 {name=l9 lab=tail}
-C {lab_pin.sym} 1060 -210 0 1 {name=l10 lab=d8}
-C {lab_pin.sym} 1020 -240 0 0 {name=l11 lab=fb}
-C {lab_pin.sym} 1060 -240 0 1 {name=l12 lab=tail}
-T {pair, fb side} 1080 -200 0 0 0.22 0.22 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1460 -240 0 0 {name=M7
+T {pair, fb side} 950 -215 0 0 0.22 0.22 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 560 0 0 0 {name=M7
 W=15
 L=12
 nf=1
@@ -84,12 +72,8 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 1480 -270 0 1 {name=l13 lab=d7}
-C {lab_pin.sym} 1480 -210 0 1 {name=l14 lab=vss}
-C {lab_pin.sym} 1440 -240 0 0 {name=l15 lab=d7}
-C {lab_pin.sym} 1480 -240 0 1 {name=l16 lab=vss}
-T {inp-side diode, as M8} 1500 -200 0 0 0.22 0.22 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 -40 0 0 {name=M8
+T {inp-side diode, as M8} 590 -55 0 0 0.22 0.22 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 960 0 0 1 {name=M8
 W=15
 L=12
 nf=1
@@ -103,12 +87,8 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 220 -70 0 1 {name=l17 lab=d8}
-C {lab_pin.sym} 220 -10 0 1 {name=l18 lab=vss}
-C {lab_pin.sym} 180 -40 0 0 {name=l19 lab=d8}
-C {lab_pin.sym} 220 -40 0 1 {name=l20 lab=vss}
-T {fb-side diode; L = 12 cuts the error of M9 near vdd by a third} 240 0 0 0 0.22 0.22 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 620 -40 0 0 {name=M9
+T {fb-side diode; L = 12 cuts the error of M9 near vdd by a third} 1010 -55 0 0 0.22 0.22 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1440 0 0 0 {name=M9
 W=15
 L=12
 nf=1
@@ -122,12 +102,8 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 640 -70 0 1 {name=l21 lab=pull_up_n}
-C {lab_pin.sym} 640 -10 0 1 {name=l22 lab=vss}
-C {lab_pin.sym} 600 -40 0 0 {name=l23 lab=d8}
-C {lab_pin.sym} 640 -40 0 1 {name=l24 lab=vss}
-T {1:1 with M8} 660 0 0 0 0.22 0.22 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1040 -40 0 0 {name=M10
+T {1:1 with M8} 1470 -55 0 0 0.22 0.22 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1440 -500 0 0 {name=M10
 W=54
 L=8
 nf=27
@@ -141,12 +117,8 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 1060 -70 0 1 {name=l25 lab=vdd}
-C {lab_pin.sym} 1060 -10 0 1 {name=l26 lab=pull_up_n}
-C {lab_pin.sym} 1020 -40 0 0 {name=l27 lab=vbp}
-C {lab_pin.sym} 1060 -40 0 1 {name=l28 lab=vdd}
-T {27 units: I/2 + 5 units, sized at vin = 0.5 V and ff_cold} 1080 0 0 0 0.22 0.22 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1460 -40 0 0 {name=M11
+T {27 units: I/2 + 5 units, sized at vin = 0.5 V and ff_cold} 1470 -455 0 0 0.22 0.22 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1820 0 0 0 {name=M11
 W=15
 L=12
 nf=1
@@ -160,12 +132,8 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 1480 -70 0 1 {name=l29 lab=pull_down}
-C {lab_pin.sym} 1480 -10 0 1 {name=l30 lab=vss}
-C {lab_pin.sym} 1440 -40 0 0 {name=l31 lab=d8}
-C {lab_pin.sym} 1480 -40 0 1 {name=l32 lab=vss}
-T {1:1 with M8} 1500 0 0 0 0.22 0.22 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 160 0 0 {name=M12
+T {1:1 with M8} 1850 -55 0 0 0.22 0.22 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1820 -500 0 0 {name=M12
 W=34
 L=8
 nf=17
@@ -179,12 +147,8 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 220 130 0 1 {name=l33 lab=vdd}
-C {lab_pin.sym} 220 190 0 1 {name=l34 lab=pull_down}
-C {lab_pin.sym} 180 160 0 0 {name=l35 lab=vbp}
-C {lab_pin.sym} 220 160 0 1 {name=l36 lab=vdd}
-T {17 units: I/2 - 5 units, sized at vin = 2.5 V} 240 200 0 0 0.22 0.22 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 620 160 0 0 {name=MDP
+T {17 units: I/2 - 5 units, sized at vin = 2.5 V} 1850 -455 0 0 0.22 0.22 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2140 -500 0 0 {name=MDP
 W=5
 L=1
 nf=1
@@ -198,12 +162,8 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 640 130 0 1 {name=l37 lab=vdd}
-C {lab_pin.sym} 640 190 0 1 {name=l38 lab=pull_up_n}
-C {lab_pin.sym} 600 160 0 0 {name=l39 lab=pull_up_n}
-C {lab_pin.sym} 640 160 0 1 {name=l40 lab=vdd}
-T {boost pull-up mirror input} 660 200 0 0 0.22 0.22 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1040 160 0 0 {name=MDN
+T {boost pull-up mirror input} 2170 -455 0 0 0.22 0.22 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2500 0 0 0 {name=MDN
 W=3
 L=1
 nf=1
@@ -217,12 +177,8 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 1060 130 0 1 {name=l41 lab=pull_down}
-C {lab_pin.sym} 1060 190 0 1 {name=l42 lab=vss}
-C {lab_pin.sym} 1020 160 0 0 {name=l43 lab=pull_down}
-C {lab_pin.sym} 1060 160 0 1 {name=l44 lab=vss}
-T {boost pull-down mirror input} 1080 200 0 0 0.22 0.22 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1460 160 0 0 {name=MOFFP
+T {boost pull-down mirror input} 2530 -55 0 0 0.22 0.22 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2420 -500 0 0 {name=MOFFP
 W=2
 L=0.5
 nf=1
@@ -236,12 +192,8 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 1480 130 0 1 {name=l45 lab=vdd}
-C {lab_pin.sym} 1480 190 0 1 {name=l46 lab=pull_up_n}
-C {lab_pin.sym} 1440 160 0 0 {name=l47 lab=en}
-C {lab_pin.sym} 1480 160 0 1 {name=l48 lab=vdd}
-T {holds pull_up_n at vdd when disabled} 1500 200 0 0 0.22 0.22 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 360 0 0 {name=MOFFN
+T {holds pull_up_n at vdd when disabled} 2450 -455 0 0 0.22 0.22 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2220 0 0 0 {name=MOFFN
 W=2
 L=0.5
 nf=1
@@ -255,12 +207,8 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 220 330 0 1 {name=l49 lab=pull_down}
-C {lab_pin.sym} 220 390 0 1 {name=l50 lab=vss}
-C {lab_pin.sym} 180 360 0 0 {name=l51 lab=en_n}
-C {lab_pin.sym} 220 360 0 1 {name=l52 lab=vss}
-T {holds pull_down at vss when disabled} 240 400 0 0 0.22 0.22 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 620 360 0 0 {name=MINVP
+T {holds pull_down at vss when disabled} 2250 -55 0 0 0.22 0.22 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 220 -500 0 0 {name=MINVP
 W=4
 L=0.5
 nf=1
@@ -274,12 +222,8 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 640 330 0 1 {name=l53 lab=vdd}
-C {lab_pin.sym} 640 390 0 1 {name=l54 lab=en}
-C {lab_pin.sym} 600 360 0 0 {name=l55 lab=en_n}
-C {lab_pin.sym} 640 360 0 1 {name=l56 lab=vdd}
-T {local enable for MOFFP} 660 400 0 0 0.22 0.22 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1040 360 0 0 {name=MINVN
+T {local enable for MOFFP} 250 -455 0 0 0.22 0.22 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 220 0 0 0 {name=MINVN
 W=2
 L=0.5
 nf=1
@@ -293,8 +237,141 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 1060 330 0 1 {name=l57 lab=en}
-C {lab_pin.sym} 1060 390 0 1 {name=l58 lab=vss}
-C {lab_pin.sym} 1020 360 0 0 {name=l59 lab=en_n}
-C {lab_pin.sym} 1060 360 0 1 {name=l60 lab=vss}
-T {local enable for MOFFP} 1080 400 0 0 0.22 0.22 {}
+T {local enable for MOFFP} 250 -55 0 0 0.22 0.22 {}
+N 0 -600 240 -600 {lab=vdd}
+N 240 -600 340 -600 {lab=vdd}
+N 340 -600 760 -600 {lab=vdd}
+N 760 -600 860 -600 {lab=vdd}
+N 860 -600 1460 -600 {lab=vdd}
+N 1460 -600 1560 -600 {lab=vdd}
+N 1560 -600 1840 -600 {lab=vdd}
+N 1840 -600 1940 -600 {lab=vdd}
+N 1940 -600 2160 -600 {lab=vdd}
+N 2160 -600 2260 -600 {lab=vdd}
+N 2260 -600 2440 -600 {lab=vdd}
+N 2440 -600 2540 -600 {lab=vdd}
+N 0 100 240 100 {lab=vss}
+N 240 100 340 100 {lab=vss}
+N 340 100 580 100 {lab=vss}
+N 580 100 680 100 {lab=vss}
+N 680 100 840 100 {lab=vss}
+N 840 100 940 100 {lab=vss}
+N 940 100 1460 100 {lab=vss}
+N 1460 100 1560 100 {lab=vss}
+N 1560 100 1840 100 {lab=vss}
+N 1840 100 1940 100 {lab=vss}
+N 1940 100 2240 100 {lab=vss}
+N 2240 100 2340 100 {lab=vss}
+N 2340 100 2520 100 {lab=vss}
+N 2520 100 2620 100 {lab=vss}
+N 240 -530 240 -600 {lab=vdd}
+N 240 -500 340 -500 {lab=vdd}
+N 340 -500 340 -600 {lab=vdd}
+N 240 30 240 100 {lab=vss}
+N 240 0 340 0 {lab=vss}
+N 340 0 340 100 {lab=vss}
+N 100 -250 180 -250 {lab=en_n}
+N 200 -500 180 -500 {lab=en_n}
+N 180 -500 180 -250 {lab=en_n}
+N 180 -250 180 0 {lab=en_n}
+N 180 0 200 0 {lab=en_n}
+N 240 -470 240 -200 {lab=en}
+N 240 -30 240 -200 {lab=en}
+N 240 -200 290 -200 {lab=en}
+N 760 -530 760 -600 {lab=vdd}
+N 760 -500 860 -500 {lab=vdd}
+N 860 -500 860 -600 {lab=vdd}
+N 720 -500 700 -500 {lab=vbp}
+N 700 -500 700 -400 {lab=vbp}
+N 440 -400 700 -400 {lab=vbp}
+N 700 -400 1400 -400 {lab=vbp}
+N 1400 -400 1780 -400 {lab=vbp}
+N 760 -470 760 -320 {lab=tail}
+N 760 -320 760 -280 {lab=tail}
+N 580 -280 760 -280 {lab=tail}
+N 940 -280 760 -280 {lab=tail}
+N 580 -250 760 -250 {lab=tail}
+N 940 -250 760 -250 {lab=tail}
+N 760 -250 760 -280 {lab=tail}
+N 440 -250 540 -250 {lab=inp}
+N 440 -360 1020 -360 {lab=fb}
+N 1020 -360 1020 -250 {lab=fb}
+N 1020 -250 980 -250 {lab=fb}
+N 580 -220 580 -80 {lab=d7}
+N 580 -80 580 -30 {lab=d7}
+N 540 0 520 0 {lab=d7}
+N 520 0 520 -80 {lab=d7}
+N 520 -80 580 -80 {lab=d7}
+N 580 30 580 100 {lab=vss}
+N 580 0 680 0 {lab=vss}
+N 680 0 680 100 {lab=vss}
+N 940 -220 940 -80 {lab=d8}
+N 940 -80 940 -30 {lab=d8}
+N 980 0 1000 0 {lab=d8}
+N 1000 0 1000 -80 {lab=d8}
+N 1000 -80 940 -80 {lab=d8}
+N 940 30 940 100 {lab=vss}
+N 940 0 840 0 {lab=vss}
+N 840 0 840 100 {lab=vss}
+N 1000 0 1380 0 {lab=d8}
+N 1380 0 1420 0 {lab=d8}
+N 1380 0 1380 -120 {lab=d8}
+N 1380 -120 1760 -120 {lab=d8}
+N 1760 -120 1760 0 {lab=d8}
+N 1760 0 1800 0 {lab=d8}
+N 1420 -500 1400 -500 {lab=vbp}
+N 1400 -500 1400 -400 {lab=vbp}
+N 1460 -530 1460 -600 {lab=vdd}
+N 1460 -500 1560 -500 {lab=vdd}
+N 1560 -500 1560 -600 {lab=vdd}
+N 1460 -470 1460 -300 {lab=pull_up_n}
+N 1460 -30 1460 -300 {lab=pull_up_n}
+N 1460 30 1460 100 {lab=vss}
+N 1460 0 1560 0 {lab=vss}
+N 1560 0 1560 100 {lab=vss}
+N 1800 -500 1780 -500 {lab=vbp}
+N 1780 -500 1780 -400 {lab=vbp}
+N 1840 -530 1840 -600 {lab=vdd}
+N 1840 -500 1940 -500 {lab=vdd}
+N 1940 -500 1940 -600 {lab=vdd}
+N 1840 -470 1840 -200 {lab=pull_down}
+N 1840 -30 1840 -200 {lab=pull_down}
+N 1840 30 1840 100 {lab=vss}
+N 1840 0 1940 0 {lab=vss}
+N 1940 0 1940 100 {lab=vss}
+N 2120 -500 2100 -500 {lab=pull_up_n}
+N 2100 -500 2100 -300 {lab=pull_up_n}
+N 2160 -470 2160 -300 {lab=pull_up_n}
+N 2160 -530 2160 -600 {lab=vdd}
+N 2160 -500 2260 -500 {lab=vdd}
+N 2260 -500 2260 -600 {lab=vdd}
+N 2400 -500 2380 -500 {lab=en}
+N 2440 -470 2440 -300 {lab=pull_up_n}
+N 2440 -530 2440 -600 {lab=vdd}
+N 2440 -500 2540 -500 {lab=vdd}
+N 2540 -500 2540 -600 {lab=vdd}
+N 1460 -300 2100 -300 {lab=pull_up_n}
+N 2100 -300 2160 -300 {lab=pull_up_n}
+N 2160 -300 2440 -300 {lab=pull_up_n}
+N 2440 -300 2720 -300 {lab=pull_up_n}
+N 2200 0 2180 0 {lab=en_n}
+N 2240 -30 2240 -200 {lab=pull_down}
+N 2240 30 2240 100 {lab=vss}
+N 2240 0 2340 0 {lab=vss}
+N 2340 0 2340 100 {lab=vss}
+N 2480 0 2460 0 {lab=pull_down}
+N 2460 0 2460 -200 {lab=pull_down}
+N 2520 -30 2520 -200 {lab=pull_down}
+N 2520 30 2520 100 {lab=vss}
+N 2520 0 2620 0 {lab=vss}
+N 2620 0 2620 100 {lab=vss}
+N 1840 -200 2240 -200 {lab=pull_down}
+N 2240 -200 2460 -200 {lab=pull_down}
+N 2460 -200 2520 -200 {lab=pull_down}
+N 2520 -200 2720 -200 {lab=pull_down}
+C {lab_pin.sym} 290 -200 0 1 {name=l1 lab=en}
+C {lab_pin.sym} 760 -320 0 1 {name=l2 lab=tail}
+C {lab_pin.sym} 520 -80 0 0 {name=l3 lab=d7}
+C {lab_pin.sym} 1000 -80 0 1 {name=l4 lab=d8}
+C {lab_pin.sym} 2380 -500 0 0 {name=l5 lab=en}
+C {lab_pin.sym} 2180 0 0 0 {name=l6 lab=en_n}
