@@ -6,7 +6,7 @@ DRAWN := bias amplifier detector boost
 LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all install netlists layout picture wire-loads sim test signoff crossings clean
+.PHONY: all install netlists layout picture wire-loads sim test signoff crossings plots clean
 
 all: netlists layout
 
@@ -62,6 +62,26 @@ signoff: netlists layout
 # corner crossings that CI does not run, recorded in doc/crossings.md
 crossings: install netlists layout
 	signoff sim signoff/crossings/arnica_slew_crossings.toml settle loop charge track track_pin startup deadzone rest --out build/signoff/crossings
+
+# the datasheet's curves and the leaf schematics in doc/plots; at most three ngspice run at once
+PLOTS := signoff/plots/arnica_slew_plots.toml
+SCHEMATIC_SVG := xschem -q -x --rcfile xschemrc --tcl 'set undo_type memory; set dark_colorscheme 0'
+
+# xschem's full zoom leaves out the ends of the long size notes beside the devices, so the view
+# is zoomed out twice and the margin trimmed off.
+plots: install netlists layout
+	@mkdir -p build/plots doc/plots $(HOME)/.xschem
+	for cell in $(CELLS); do \
+	  rm -f build/plots/$$cell.svg; \
+	  $(SCHEMATIC_SVG) --command "xschem zoom_full; xschem zoom_out; xschem zoom_out; xschem print svg $(CURDIR)/build/plots/$$cell.svg; exit" cells/$$cell.sch; \
+	  test -s build/plots/$$cell.svg || { echo "xschem wrote no build/plots/$$cell.svg"; exit 1; }; \
+	  /usr/bin/convert -density 300 -background white -flatten build/plots/$$cell.svg -trim +repage \
+	    -bordercolor white -border 20 -resize 800x800 -strip -colors 64 PNG8:doc/plots/$$cell.png || exit 1; \
+	done
+	signoff sim $(PLOTS) settle_wave --corner tt,ss_cold,ss_hot,ff_cold -j 3 --out build/signoff/plots-settle
+	signoff sim $(PLOTS) loop_wave --corner tt,ff_cold -j 2 --out build/signoff/plots-loop
+	signoff sim $(PLOTS) dead_zone_wave --corner tt --out build/signoff/plots-dead-zone
+	tclsh tools/plots.tcl
 
 test: install
 	tclsh tests/run.tcl

@@ -8,9 +8,10 @@ for tool in make tclsh rsync stdbuf xvfb-run; do
 done
 # ImageMagick's own convert, which a stand-in earlier on PATH can hide
 [ -x /usr/bin/convert ] || missing+=(imagemagick)
+command -v gnuplot >/dev/null || missing+=(gnuplot)
 if [ ${#missing[@]} -gt 0 ]; then
   apt-get update -qq
-  apt-get install -y -qq make tcl rsync coreutils xvfb xauth imagemagick
+  apt-get install -y -qq make tcl rsync coreutils xvfb xauth imagemagick gnuplot-nox
 fi
 
 # xschem, ngspice, Magic, signoff and the kit are not served by a registry, so their absence stops the build.
