@@ -6,9 +6,9 @@ DRAWN := bias amplifier detector boost
 LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all install netlists layout picture wire-loads sim test signoff crossings plots clean
+.PHONY: all install netlists layout model picture wire-loads sim test signoff crossings plots sweep clean
 
-all: netlists layout
+all: netlists layout model
 
 install:
 	bash tools/install.sh
@@ -22,6 +22,12 @@ build/netlist/%.spice: cells/%.sch xschemrc
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $*"; rm -f $@; exit 1; }
 
 layout: $(LAYOUTS) build/gds/arnica_slew.gds
+
+model: build/model/arnica_slew.osdi
+
+build/model/arnica_slew.osdi: model/arnica_slew.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
 
 build/gds/arnica_slew.gds: $(LAYOUTS)
 
@@ -69,7 +75,7 @@ SCHEMATIC_SVG := xschem -q -x --rcfile xschemrc --tcl 'set undo_type memory; set
 
 # xschem's full zoom leaves out the ends of the long size notes beside the devices, so the view
 # is zoomed out twice and the margin trimmed off.
-plots: install netlists layout
+plots: install netlists layout model
 	@mkdir -p build/plots doc/plots $(HOME)/.xschem
 	for cell in $(CELLS); do \
 	  rm -f build/plots/$$cell.svg; \
@@ -82,7 +88,13 @@ plots: install netlists layout
 	signoff sim $(PLOTS) settle_wave --corner tt,ss_cold,ss_hot,ff_cold -j 3 --out build/signoff/plots-settle
 	signoff sim $(PLOTS) loop_wave --corner tt,ff_cold -j 2 --out build/signoff/plots-loop
 	signoff sim $(PLOTS) dead_zone_wave --corner tt --out build/signoff/plots-dead-zone
+	signoff sim $(PLOTS) model --corner tt --out build/signoff/plots-model
 	tclsh tools/plots.tcl
+
+# every step between the nine taps on the model at the four corners, into runs/model_sweep.csv
+sweep: install netlists layout model
+	signoff sim $(PLOTS) sweep --corner tt,ss_cold,ss_hot,ff_cold -j 4 --out build/signoff/sweep
+	tclsh tools/sweep.tcl
 
 test: install
 	tclsh tests/run.tcl

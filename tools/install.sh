@@ -14,8 +14,8 @@ if [ ${#missing[@]} -gt 0 ]; then
   apt-get install -y -qq make tcl rsync coreutils xvfb xauth imagemagick gnuplot-nox
 fi
 
-# xschem, ngspice, Magic, signoff and the kit are not served by a registry, so their absence stops the build.
-for tool in xschem ngspice magic signoff; do
+# xschem, ngspice, Magic, OpenVAF, signoff and the kit are not served by a registry, so their absence stops the build.
+for tool in xschem ngspice magic openvaf signoff; do
   command -v "$tool" >/dev/null || { echo "install: $tool is not on PATH"; exit 1; }
 done
 [ -d "${PDK_ROOT:-}/sky130A" ] || { echo "install: no sky130A kit under PDK_ROOT"; exit 1; }

@@ -127,3 +127,26 @@ gnuplot dead_zone "
   set key left top
   plot [join $curves {, }]
 "
+
+# the model over the transistors on the 2 V step, from the run folder of the model bench
+set folder [file join $runs plots-model spec model tt]
+foreach view {model transistor} {
+  set path [file join $folder ${view}_settle.data]
+  if {![file exists $path] || [file size $path] == 0} { error "plots: no data in $path" }
+  set $view $path
+}
+set panels {}
+foreach edge {3e-6 6e-6} label {{Rising step, 0.5 to 2.5 V} {Falling step, 2.5 to 0.5 V}} {
+  set x "((\$1 - $edge) * 1e6)"
+  lappend panels "set title '$label'\nplot '$transistor' using $x:2 with lines lw 2 lc rgb '#0060c0' title 'extracted transistors', '$model' using $x:2 with lines lw 1.5 dt 2 lc rgb '#c00020' title 'Verilog-A model'"
+}
+gnuplot model "
+  set multiplot layout 1,2 title \"The model over the transistors into 200 Ohm + 100 pF and 10 pF, tt\\nmodel parameters from the block decks of the same run\"
+  set grid
+  set xrange \[-0.1:1.5\]
+  set key right center
+  set xlabel 'time after the input edge (us)'
+  set ylabel 'out (V)'
+  [join $panels \n]
+  unset multiplot
+"

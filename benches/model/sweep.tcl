@@ -1,0 +1,79 @@
+# sweep: every step between the nine taps of 0.5 to 2.5 V, both ways, on the model, and three
+# of them on the transistors beside it; writes sweep.csv in the run folder
+source [file join [file dirname [info script]] blocks.tcl]
+
+set taps {0.5 0.75 1.0 1.25 1.5 1.75 2.0 2.25 2.5}
+set corner $env(SIGNOFF_CORNER)
+set rows [list "corner,view,start_v,final_v,settle_us,model_error_pct,status"]
+
+# one line for each edge of a run, and a failed run for both
+proc record {view start final values {error {}}} {
+  global rows corner
+  foreach edge {rise fall} from [list $start $final] to [list $final $start] {
+    if {[dict exists $values ${edge}_us]} {
+      lappend rows "$corner,$view,$from,$to,[format %.4f [dict get $values ${edge}_us]],$error,settled"
+    } else {
+      lappend rows "$corner,$view,$from,$to,,,[dict get $values failure]"
+    }
+  }
+}
+
+proc attempt {script} {
+  if {[catch {uplevel 1 $script} result]} {
+    return [dict create failure "failed: [string map {, { }} $result]"]
+  }
+  return $result
+}
+
+if {[catch {set parameters [characterise]} message]} { fail $message }
+
+set failures 0
+set worst 0
+foreach start $taps {
+  foreach final $taps {
+    if {$final <= $start} continue
+    set name model_[string map {. p} $start]_[string map {. p} $final]
+    set values [attempt {settle_model $name $parameters $start $final}]
+    if {[dict exists $values failure]} {
+      incr failures 2
+    } else {
+      foreach edge {rise fall} {
+        set worst [expr {max($worst, [dict get $values ${edge}_us])}]
+      }
+    }
+    record model $start $final $values
+  }
+}
+
+# The largest step, the smallest, and one just beyond the dead zone's widest half (about
+# 60 mV) on the transistors, each against the model.
+set worst_error 0
+foreach {start final} {0.5 2.5 1.5 1.75 1.5 1.58} {
+  set tag [string map {. p} ${start}_$final]
+  set model [attempt {settle_model check_model_$tag $parameters $start $final}]
+  set transistors [attempt {settle_transistors check_transistors_$tag $start $final}]
+  if {[dict exists $model failure] || [dict exists $transistors failure]} {
+    incr failures 2
+    record transistors $start $final $transistors
+    continue
+  }
+  foreach edge {rise fall} {
+    set measured [dict get $transistors ${edge}_us]
+    set error [expr {abs([dict get $model ${edge}_us] - $measured) / $measured * 100}]
+    set worst_error [expr {max($worst_error, $error)}]
+    dict set errors $edge [format %.2f $error]
+  }
+  foreach edge {rise fall} from [list $start $final] to [list $final $start] {
+    lappend rows "$corner,transistors,$from,$to,[format %.4f [dict get $transistors ${edge}_us]],[dict get $errors $edge],settled"
+  }
+}
+
+set file [open sweep.csv w]
+puts $file [join $rows \n]
+close $file
+
+puts "steps = [expr {[llength $rows] - 1}]"
+puts "failed_steps = $failures"
+puts "worst_model_settle_us = [format %.4f $worst]"
+puts "worst_check_error_pct = [format %.2f $worst_error]"
+if {$failures} { fail "$failures steps did not settle or did not run; see sweep.csv" }
