@@ -211,9 +211,13 @@ $down_side
   return $values
 }
 
-# The saturated boost current each way, 0.8 V from mid-range, from a transient. A second
-# fixture holds 0.8 V of difference while fb and out ramp up at 3.75 V/us, as in a rising
-# step, and the pull-up current that the moving common source takes is the drag.
+# The saturated boost current each way, 0.8 V from mid-range, from a transient. Two more
+# fixtures ramp fb and out at 3.75 V/us, as on a rising step: one with inp 0.8 V above
+# them, so that only the well of the detector's common source is charged, and one with inp
+# held at the step's end, so that the inp side's gate is charged too. The pull-up current
+# that each ramp takes, over its slope, is a drag in farads. A last copy of the detector,
+# on its own supply at rest, draws its tail and both comparator sources, 44 + 27 + 17 units
+# of the tail's 44, so half its current is I_det.
 proc measure_boost_full {} {
   simulate boost_full "[circuit]
 [fixture]
@@ -227,24 +231,42 @@ vhigh high 0 0.8
 xmoving vdd en ramp high moving_supply moving_return fixture
 vmoving_supply moving_supply 0 {vdd}
 vmoving_return moving_return 0 0
+vheld_ramp held_ramp 0 pwl(0 0.5 1.5u 0.5 1.86u 1.85 3.5u 1.85)
+bheld held 0 v = 2.5 - v(held_ramp)
+xheld vdd en held_ramp held held_supply held_return fixture
+vheld_supply held_supply 0 {vdd}
+vheld_return held_return 0 0
+vdetector detector_supply 0 {vdd}
+iref_rest vdd ibias_rest 10u
+rref_rest vdd ibias_rest 5meg
+xbias_rest vdd 0 ibias_rest en vbp_rest vbn_rest en_n_rest bias
+xdetector_rest detector_supply 0 level level vbp_rest en_n_rest up_rest down_rest detector
+xboost_rest vdd 0 0 up_rest down_rest level boost
 .control
 echo init \$num_threads \$ngbehavior
-save i(vsupply) i(vreturn) i(vmoving_supply)
+save i(vsupply) i(vreturn) i(vmoving_supply) i(vheld_supply) i(vdetector)
 tran 5n 3.5u
 let up = -i(vsupply)
 let down = i(vreturn)
 let moving = -i(vmoving_supply)
+let held = -i(vheld_supply)
 meas tran up_full avg up from=1.5u to=2u
 meas tran down_full avg down from=3u to=3.5u
-meas tran before avg moving from=1.2u to=1.5u
-meas tran during avg moving from=1.6u to=1.8u
-meas tran after avg moving from=3.2u to=3.5u
+meas tran moving_before avg moving from=1.2u to=1.5u
+meas tran moving_during avg moving from=1.6u to=1.8u
+meas tran moving_after avg moving from=3.2u to=3.5u
+meas tran held_before avg held from=1.2u to=1.5u
+meas tran held_during avg held from=1.6u to=1.8u
+meas tran held_after avg held from=3.2u to=3.5u
+meas tran detector_current avg i(vdetector) from=1u to=1.5u
 let boost_up_ua = up_full * 1e6
 let boost_down_ua = down_full * 1e6
-let up_drag_pf = ((before + after) / 2 - during) / 3.75e6 * 1e12
-print boost_up_ua boost_down_ua up_drag_pf
+let well_drag_pf = ((moving_before + moving_after) / 2 - moving_during) / 3.75e6 * 1e12
+let gate_drag_pf = ((held_before + held_after) / 2 - held_during) / 3.75e6 * 1e12
+let detector_tail_ua = -detector_current / 2 * 1e6
+print boost_up_ua boost_down_ua well_drag_pf gate_drag_pf detector_tail_ua
 .endc
-.end" {boost_up_ua boost_down_ua up_drag_pf}
+.end" {boost_up_ua boost_down_ua well_drag_pf gate_drag_pf detector_tail_ua}
 }
 
 # all supply current at rest, reference included
@@ -281,12 +303,9 @@ proc characterise {} {
     cc $cc \
     gbw [expr {[dict get $gbw gbw_mhz] * 1e6}] \
     slew_rate [expr {[dict get $slew slew_fall_v_us] * 1e6}] \
-    up_drag [expr {[dict get $boost_full up_drag_pf] * 1e-12}] \
     gate_rest [dict get $slew gate_rest_v] \
     class_a [expr {[dict get $class_a class_a_ua] * 1e-6}] \
-    quiescent [expr {[dict get $quiescent quiescent_ua] * 1e-6}] \
-    boost_up [expr {[dict get $boost_full boost_up_ua] * 1e-6}] \
-    boost_down [expr {[dict get $boost_full boost_down_ua] * 1e-6}]]
+    quiescent [expr {[dict get $quiescent quiescent_ua] * 1e-6}]]
 
   # The rise's drag is the well and the inp side's gate capacitance together, and the
   # share of the edge splits it between them.
@@ -300,9 +319,26 @@ proc characterise {} {
     dict set parameters up_$name [dict get $boost width_up_$tag]
     dict set parameters down_$name [dict get $boost width_down_$tag]
   }
-  # The slope at mid-range stands for the whole range.
-  dict set parameters gm_up [dict get $boost gm_up_1p5]
-  dict set parameters gm_down [dict get $boost gm_down_1p5]
+
+  # Each side's boost runs at K gm/2 beyond its edge up to K (I_det/2 - deltaI), so its
+  # saturated current over its slope, plus its half-width, is I_det/gm. Both sides share
+  # the pair, and the mid-range slopes stand for the whole range.
+  set tail [expr {[dict get $boost_full detector_tail_ua] * 1e-6}]
+  set up_slope [dict get $boost gm_up_1p5]
+  set down_slope [dict get $boost gm_down_1p5]
+  set up_full [expr {[dict get $boost_full boost_up_ua] * 1e-6}]
+  set down_full [expr {[dict get $boost_full boost_down_ua] * 1e-6}]
+  set overdrive [expr {($up_full / $up_slope + [dict get $boost width_up_1p5] + $down_full / $down_slope + [dict get $boost width_down_1p5]) / 2}]
+  set gm [expr {$tail / $overdrive}]
+  set ratio_up [expr {2 * $up_slope / $gm}]
+  dict set parameters detector_tail $tail
+  dict set parameters detector_gm $gm
+  dict set parameters ratio_up $ratio_up
+  dict set parameters ratio_down [expr {2 * $down_slope / $gm}]
+
+  set well [expr {[dict get $boost_full well_drag_pf] * 1e-12 / $ratio_up}]
+  dict set parameters detector_capacitance $well
+  dict set parameters detector_gate [expr {[dict get $boost_full gate_drag_pf] * 1e-12 / $ratio_up - $well}]
   return $parameters
 }
 

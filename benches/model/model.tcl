@@ -22,15 +22,22 @@ foreach edge {rise fall} {
 puts "settle_error_pct = [format %.2f $worst]"
 
 # the parameters the model took, in the units of its block decks
-puts "gbw_mhz = [format %.4f [expr {[dict get $parameters gbw] / 1e6}]]"
-puts "slew_v_us = [format %.4f [expr {[dict get $parameters slew_rate] / 1e6}]]"
-puts "tail_capacitance_pf = [format %.3f [expr {[dict get $parameters tail_capacitance] * 1e12}]]"
-puts "gate_source_pf = [format %.3f [expr {[dict get $parameters gate_source] * 1e12}]]"
-puts "up_drag_pf = [format %.2f [expr {[dict get $parameters up_drag] * 1e12}]]"
-puts "class_a_ua = [format %.2f [expr {[dict get $parameters class_a] * 1e6}]]"
-puts "quiescent_ua = [format %.2f [expr {[dict get $parameters quiescent] * 1e6}]]"
-puts "boost_up_ua = [format %.2f [expr {[dict get $parameters boost_up] * 1e6}]]"
-puts "boost_down_ua = [format %.2f [expr {[dict get $parameters boost_down] * 1e6}]]"
+foreach {name key scale format} {
+  gbw_mhz gbw 1e-6 %.4f
+  slew_v_us slew_rate 1e-6 %.4f
+  tail_capacitance_pf tail_capacitance 1e12 %.3f
+  gate_source_pf gate_source 1e12 %.3f
+  class_a_ua class_a 1e6 %.2f
+  quiescent_ua quiescent 1e6 %.2f
+  detector_tail_ua detector_tail 1e6 %.2f
+  detector_gm_us detector_gm 1e6 %.2f
+  ratio_up ratio_up 1 %.2f
+  ratio_down ratio_down 1 %.2f
+  detector_capacitance_pf detector_capacitance 1e12 %.3f
+  detector_gate_pf detector_gate 1e12 %.3f
+} {
+  puts "$name = [format $format [expr {[dict get $parameters $key] * $scale}]]"
+}
 foreach name {low middle high} {
   puts "dead_zone_up_${name}_mv = [format %.2f [expr {[dict get $parameters up_$name] * 1e3}]]"
   puts "dead_zone_down_${name}_mv = [format %.2f [expr {[dict get $parameters down_$name] * 1e3}]]"
