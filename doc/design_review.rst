@@ -16,7 +16,7 @@ The plan was read before any design work by reviewers who had no part in it and 
      - 2.5 to 0.5 V step into the full load with a 1 mA pull-down boost. The boost drives the pin at twice the Miller slew, Cc drags the second-stage gate to vss and cuts it off, and the output hangs about 80 mV above the tap while only the first stage's small-signal current recharges the gate. The fall takes 1.4 us at tt and about 1.8 us at ss_hot.
      - serious
      - Both boost devices are sized to the Miller slew. Simulation showed that the boost alone, not boost plus class-A current, must match CL times I_tail/Cc, because the second stage keeps sinking its own bias while it slews, so K is 50 on both sides rather than the planned 34 (doc/failures/boost-sizing.md).
-     - The settle bench prints the second-stage gate's lowest and highest excursion from rest during each step. At tt the gate moves by -226 mV on the rise and +220 mV on the fall, at ss_hot by -229 mV and +242 mV, so the second stage is never cut off; the fall settles in 0.70 us at tt and 0.88 us at ss_hot. The model row, which must reproduce this state, is not built yet.
+     - The settle bench prints the second-stage gate's lowest and highest excursion from rest during each step. At tt the gate moves by -226 mV on the rise and +220 mV on the fall, at ss_hot by -229 mV and +242 mV, so the second stage is never cut off; the fall settles in 0.70 us at tt and 0.88 us at ss_hot. The Verilog-A model keeps the gate as a state and falls within 6.1% of the transistors at every corner (model run, `signoff sim signoff/arnica_slew.toml model`, 2026-12-23).
    * - R2
      - With L = 4 um, channel-length modulation of M4, M10 and M12 removes 20 to 40% of deltaI at the ends of the input range, and the dead zone shrinks to 16 to 25 mV against about 20 mV of 3-sigma offset.
      - serious
@@ -60,7 +60,7 @@ The plan was read before any design work by reviewers who had no part in it and 
    * - S1
      - The rows that the specification states for extracted transistors (settling, phase margin, charge, quiescent current, the model) are judged in a configuration of kind models, on the schematic. Layout capacitance on the detector's diode nodes could stretch a fall from 1.4 to 1.6 us while sign-off stays green.
      - serious
-     - The whole buffer is drawn. signoff/arnica_slew_drawn.toml, of kind analog, runs settle, both phase margins, step charge and quiescent current on the flat extraction of the drawn buffer, top-level wiring included, with the specification's limits. The models configuration simulates the four extracted leaves, and the wire loads between them are the top extraction's (doc/layout.md). The model row comes with the model.
+     - The whole buffer is drawn. signoff/arnica_slew_drawn.toml, of kind analog, runs settle, both phase margins, step charge and quiescent current on the flat extraction of the drawn buffer, top-level wiring included, with the specification's limits. The models configuration simulates the four extracted leaves, and the wire loads between them are the top extraction's (doc/layout.md). The model bench settles the extracted leaves beside the model.
      - signoff/arnica_slew_drawn.toml, 2026-12-23, extracted whole buffer: worst rise 0.92 us and fall 0.87 us (ss_hot), full-load margin 61.9 degrees and pin margin 78.6 degrees (ff_cold), step charge 148 pC (ss_hot), quiescent 266 uA (tt, vin = 0.5 V). The detector's diode nodes carry 88 fF (pull_up_n) and 82 fF (pull_down) of wiring on its own extraction.
 
 Review of the first cut
@@ -82,12 +82,12 @@ The landed first cut was later read as a design review, with the netlists, bench
      - DRC and LVS of bias, amplifier, detector, boost and arnica_slew in their own configurations; the extracted-buffer rows of S1.
    * - C2
      - The leaf schematics are grids of devices joined by net labels only, so no topology can be seen.
-     - Not done yet. The schematics are unchanged apart from the two estimated wire loads that the drawn amplifier and detector no longer need.
-     - None yet.
+     - Each leaf is redrawn as a circuit diagram: wires, pairs mirror-symmetric, signal flow left to right, vdd at the top and vss at the bottom, the size reasons beside the devices. The netlists are device for device the same.
+     - The netlists compared line for line before and after; LVS of every leaf in its own configuration; ``make plots`` exports the four pictures in doc/plots/.
    * - C3
      - Plain ngspice by hand lacks signoff's ngbehavior=hsa and reads the tt rising settle as 0.776 us instead of 0.699 us.
-     - Decks are run by hand only through ``signoff sim``. tests/run.tcl gives ngspice signoff's start-up lines and fails unless a probe deck shows that they were read. No other script starts ngspice.
-     - ``make test``: the probe passes and 21 cases pass.
+     - Decks are run by hand only through ``signoff sim``. tests/run.tcl and the model's Tcl benches (benches/model/blocks.tcl) give ngspice signoff's start-up lines, and each fails unless ngspice shows that it read them. No other script starts ngspice.
+     - ``make test``: the probe passes, 25 deck cases pass, and 13 tests of the model bench's own measurements pass.
    * - C4
      - The rising edge draws a spike of 1.4 mA (tt) to 1.7 mA (ff_cold) from vdd_boost, about 40 ns wide.
      - The settle bench prints the peak current of each boost supply on each edge. The boost's supplies leave in 3 um of metal3 and metal4, and its pull-up band is 1.9 um of metal2 fed by 26 via1 columns. No electromigration rule was checked.
@@ -101,3 +101,7 @@ The landed first cut was later read as a design review, with the netlists, bench
      - The clearance bench reads inp minus fb at rest in the closed loop, opens the loop in the same mismatch sample and finds that sample's two thresholds. Its rows hold the mean minus 3 sigma above zero at every corner and input.
      - clearance_up and clearance_down in signoff/arnica_slew.toml, 30 samples, extracted leaves, 2026-12-23: narrowest 29.8 mV (pull-up side, ff_cold, vin = 0.5 V) and 39.0 mV (pull-down side, ff_cold, vin = 2.5 V).
 
+   * - C7
+     - The model meets the specification's 15% on the 2 V step, but on steps of 80 and 250 mV the sweep's transistor checks put it 9 to 52% off, because the transistors' boost turns on about 120 ns after a small edge and the model's at once.
+     - Not fixed. runs/model_sweep.csv records the model's error on every checked step, and the datasheet gives those figures beside the sweep, so the model's small-step settling is not taken for the transistors'.
+     - ``make sweep``, 2026-12-23: runs/model_sweep.csv.

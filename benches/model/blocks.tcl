@@ -112,12 +112,18 @@ meas tran gate_rest_v avg v(xamplifier.gate) from=1.5u to=2u
 meas tran tail_rest avg v(xamplifier.tail) from=1.5u to=2u
 meas tran tail_peak max v(xamplifier.tail) from=2u to=2.05u
 let tail_jump = (tail_peak - tail_rest) / 2
-meas tran rise_low when v(out)=1.2 rise=last from=2u to=5u
-meas tran rise_high when v(out)=1.8 rise=last from=2u to=5u
-meas tran fall_high when v(out)=1.6 fall=last from=5u to=8u
-meas tran fall_low when v(out)=1.0 fall=last from=5u to=8u
-let slew_rise_v_us = 0.6e-6 / (rise_high - rise_low)
-let slew_fall_v_us = 0.6e-6 / (fall_low - fall_high)
+let level_from = 1.2
+let level_to = 1.8
+let t_start = 2u
+let t_stop = 5u
+.include $::root/benches/measure/slew.ctl
+let slew_rise_v_us = slew_v_us
+let level_from = 1.6
+let level_to = 1.0
+let t_start = 5u
+let t_stop = 8u
+.include $::root/benches/measure/slew.ctl
+let slew_fall_v_us = slew_v_us
 print slew_rise_v_us slew_fall_v_us gate_rest_v tail_jump
 .endc
 .end" {slew_rise_v_us slew_fall_v_us gate_rest_v tail_jump}
@@ -200,15 +206,39 @@ $down_side
 .endc
 .end" $figures]
 
+  # The pull-down side is read as a magnitude, from its negative differences.
   foreach tag {0p5 1p5 2p5} {
-    set up_slope [expr {40e-6 / ([dict get $values up_second_$tag] - [dict get $values up_first_$tag])}]
-    set down_slope [expr {40e-6 / ([dict get $values down_first_$tag] - [dict get $values down_second_$tag])}]
-    dict set values width_up_$tag [expr {[dict get $values up_first_$tag] - 20e-6 / $up_slope}]
-    dict set values width_down_$tag [expr {-[dict get $values down_first_$tag] - 20e-6 / $down_slope}]
-    dict set values gm_up_$tag $up_slope
-    dict set values gm_down_$tag $down_slope
+    lassign [line_foot [dict get $values up_first_$tag] [dict get $values up_second_$tag]] width slope
+    dict set values width_up_$tag $width
+    dict set values gm_up_$tag $slope
+    lassign [line_foot [expr {-[dict get $values down_first_$tag]}] [expr {-[dict get $values down_second_$tag]}]] width slope
+    dict set values width_down_$tag $width
+    dict set values gm_down_$tag $slope
   }
   return $values
+}
+
+# The foot and the slope of a straight line through the differences at which a boost current
+# passes 20 and 60 uA. A second point not beyond the first is no such line.
+proc line_foot {first second} {
+  if {$second <= $first} { error "the 60 uA point ($second V) is not beyond the 20 uA point ($first V)" }
+  set slope [expr {40e-6 / ($second - $first)}]
+  return [list [expr {$first - 20e-6 / $slope}] $slope]
+}
+
+# each edge's relative error of the model against the transistors, in percent, and the worse
+proc settle_error {model transistors} {
+  set errors [dict create worst 0]
+  foreach edge {rise fall} {
+    foreach values [list $model $transistors] {
+      if {![dict exists $values ${edge}_us]} { error "no ${edge}_us to compare" }
+    }
+    set measured [dict get $transistors ${edge}_us]
+    set error [expr {abs([dict get $model ${edge}_us] - $measured) / $measured * 100}]
+    dict set errors $edge $error
+    if {$error > [dict get $errors worst]} { dict set errors worst $error }
+  }
+  return $errors
 }
 
 # The saturated boost current each way, 0.8 V from mid-range, from a transient. Two more

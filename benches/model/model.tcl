@@ -9,17 +9,13 @@ if {[catch {
   fail $message
 }
 
-set worst 0
+set errors [settle_error $model $transistors]
 foreach edge {rise fall} {
-  set measured [dict get $transistors ${edge}_us]
-  set modelled [dict get $model ${edge}_us]
-  set error [expr {abs($modelled - $measured) / $measured * 100}]
-  if {$error > $worst} { set worst $error }
-  puts "transistor_${edge}_us = [format %.4f $measured]"
-  puts "model_${edge}_us = [format %.4f $modelled]"
-  puts "${edge}_error_pct = [format %.2f $error]"
+  puts "transistor_${edge}_us = [format %.4f [dict get $transistors ${edge}_us]]"
+  puts "model_${edge}_us = [format %.4f [dict get $model ${edge}_us]]"
+  puts "${edge}_error_pct = [format %.2f [dict get $errors $edge]]"
 }
-puts "settle_error_pct = [format %.2f $worst]"
+puts "settle_error_pct = [format %.2f [dict get $errors worst]]"
 
 # the parameters the model took, in the units of its block decks
 foreach {name key scale format} {

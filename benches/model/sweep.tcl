@@ -57,14 +57,10 @@ foreach {start final} {0.5 2.5 1.5 1.75 1.5 1.58} {
     record transistors $start $final $transistors
     continue
   }
-  foreach edge {rise fall} {
-    set measured [dict get $transistors ${edge}_us]
-    set error [expr {abs([dict get $model ${edge}_us] - $measured) / $measured * 100}]
-    set worst_error [expr {max($worst_error, $error)}]
-    dict set errors $edge [format %.2f $error]
-  }
+  set errors [settle_error $model $transistors]
+  set worst_error [expr {max($worst_error, [dict get $errors worst])}]
   foreach edge {rise fall} from [list $start $final] to [list $final $start] {
-    lappend rows "$corner,transistors,$from,$to,[format %.4f [dict get $transistors ${edge}_us]],[dict get $errors $edge],settled"
+    lappend rows "$corner,transistors,$from,$to,[format %.4f [dict get $transistors ${edge}_us]],[format %.2f [dict get $errors $edge]],settled"
   }
 }
 
