@@ -112,21 +112,16 @@ meas tran gate_rest_v avg v(xamplifier.gate) from=1.5u to=2u
 meas tran tail_rest avg v(xamplifier.tail) from=1.5u to=2u
 meas tran tail_peak max v(xamplifier.tail) from=2u to=2.05u
 let tail_jump = (tail_peak - tail_rest) / 2
-let level_from = 1.2
-let level_to = 1.8
-let t_start = 2u
-let t_stop = 5u
-.include $::root/benches/measure/slew.ctl
-let slew_rise_v_us = slew_v_us
-let level_from = 1.6
-let level_to = 1.0
-let t_start = 5u
-let t_stop = 8u
-.include $::root/benches/measure/slew.ctl
-let slew_fall_v_us = slew_v_us
+[slew slew_rise_v_us 1.2 1.8 2u 5u]
+[slew slew_fall_v_us 1.6 1.0 5u 8u]
 print slew_rise_v_us slew_fall_v_us gate_rest_v tail_jump
 .endc
 .end" {slew_rise_v_us slew_fall_v_us gate_rest_v tail_jump}
+}
+
+# control lines that read the slew of out from one level to another within a window
+proc slew {name from to start stop} {
+  return "let level_from = $from\nlet level_to = $to\nlet t_start = $start\nlet t_stop = $stop\n.include $::root/benches/measure/slew.ctl\nlet $name = slew_v_us"
 }
 
 # class-A limit: what the second stage sources with its gate driven off, out held mid-range
