@@ -404,11 +404,15 @@ wrdata $name.data v(out) i(vboost) i(vboost_return)
 .end"
 }
 
+# The model's deck needs no kit, so it takes from the header only the simulator's options.
 proc settle_model {name parameters start final} {
-  global root osdi
+  global root osdi header
+  set fh [open $header]
+  set options [join [regexp -all -inline -line {^\.option.*$} [read $fh]] \n]
+  close $fh
   simulate $name ".param vdd=$::env(SIGNOFF_VDD)
 .temp $::env(SIGNOFF_TEMP)
-.option reltol=1e-4 method=gear
+$options
 .include $root/benches/buffer.inc
 ven en 0 {vdd}
 [step_source $start $final]

@@ -7,10 +7,12 @@ set corner $env(SIGNOFF_CORNER)
 set rows [list "corner,view,start_v,final_v,settle_us,model_error_pct,status"]
 
 # one line for each edge of a run, and a failed run for both
-proc record {view start final values {error {}}} {
+proc record {view start final values {errors {}}} {
   global rows corner
   foreach edge {rise fall} from [list $start $final] to [list $final $start] {
     if {[dict exists $values ${edge}_us]} {
+      set error {}
+      if {[dict exists $errors $edge]} { set error [format %.2f [dict get $errors $edge]] }
       lappend rows "$corner,$view,$from,$to,[format %.4f [dict get $values ${edge}_us]],$error,settled"
     } else {
       lappend rows "$corner,$view,$from,$to,,,[dict get $values failure]"
@@ -27,16 +29,15 @@ proc attempt {script} {
 
 if {[catch {set parameters [characterise]} message]} { fail $message }
 
-set failures 0
 set worst 0
+set modelled [dict create]
 foreach start $taps {
   foreach final $taps {
     if {$final <= $start} continue
     set name model_[string map {. p} $start]_[string map {. p} $final]
     set values [attempt {settle_model $name $parameters $start $final}]
-    if {[dict exists $values failure]} {
-      incr failures 2
-    } else {
+    dict set modelled "$start $final" $values
+    if {![dict exists $values failure]} {
       foreach edge {rise fall} {
         set worst [expr {max($worst, [dict get $values ${edge}_us])}]
       }
@@ -46,28 +47,32 @@ foreach start $taps {
 }
 
 # The largest step, the smallest, and one just beyond the dead zone's widest half (about
-# 60 mV) on the transistors, each against the model.
+# 60 mV) on the transistors, each against the model. The tap steps reuse the model's runs
+# above, and a failure on either side is recorded under that side's view.
 set worst_error 0
 foreach {start final} {0.5 2.5 1.5 1.75 1.5 1.58} {
   set tag [string map {. p} ${start}_$final]
-  set model [attempt {settle_model check_model_$tag $parameters $start $final}]
+  if {[dict exists $modelled "$start $final"]} {
+    set model [dict get $modelled "$start $final"]
+  } else {
+    set model [attempt {settle_model check_model_$tag $parameters $start $final}]
+    if {[dict exists $model failure]} { record model $start $final $model }
+  }
   set transistors [attempt {settle_transistors check_transistors_$tag $start $final}]
   if {[dict exists $model failure] || [dict exists $transistors failure]} {
-    incr failures 2
     record transistors $start $final $transistors
     continue
   }
   set errors [settle_error $model $transistors]
   set worst_error [expr {max($worst_error, [dict get $errors worst])}]
-  foreach edge {rise fall} from [list $start $final] to [list $final $start] {
-    lappend rows "$corner,transistors,$from,$to,[format %.4f [dict get $transistors ${edge}_us]],[format %.2f [dict get $errors $edge]],settled"
-  }
+  record transistors $start $final $transistors $errors
 }
 
 set file [open sweep.csv w]
 puts $file [join $rows \n]
 close $file
 
+set failures [llength [lsearch -all -glob $rows {*,failed:*}]]
 puts "steps = [expr {[llength $rows] - 1}]"
 puts "failed_steps = $failures"
 puts "worst_model_settle_us = [format %.4f $worst]"
