@@ -59,7 +59,7 @@ wire-loads: netlists layout
 sim: install netlists layout
 	signoff sim signoff/arnica_slew.toml settle track --corner tt
 
-signoff: netlists layout
+signoff: netlists layout model
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run --release $$config || exit 1; \
