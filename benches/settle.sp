@@ -19,6 +19,8 @@ let t_last = 5.7u
 let t_end = 6u
 .include measure/settle.ctl
 let rise_us = settle_us
+meas tran rise_peak max v(out) from=3u to=6u
+let rise_overshoot_mv = (rise_peak - level) * 1000
 meas tran rise_gate_low min v(xdut.xamplifier.gate) from=3u to=6u
 meas tran rise_gate_high max v(xdut.xamplifier.gate) from=3u to=6u
 
@@ -28,6 +30,8 @@ let t_last = 8.7u
 let t_end = 9u
 .include measure/settle.ctl
 let fall_us = settle_us
+meas tran fall_peak min v(out) from=6u to=9u
+let fall_overshoot_mv = (level - fall_peak) * 1000
 meas tran fall_gate_low min v(xdut.xamplifier.gate) from=6u to=9u
 meas tran fall_gate_high max v(xdut.xamplifier.gate) from=6u to=9u
 
@@ -35,7 +39,7 @@ let rise_gate_low_mv = (rise_gate_low - gate_rest) * 1000
 let rise_gate_high_mv = (rise_gate_high - gate_rest) * 1000
 let fall_gate_low_mv = (fall_gate_low - gate_rest) * 1000
 let fall_gate_high_mv = (fall_gate_high - gate_rest) * 1000
-print rise_us fall_us rise_gate_low_mv rise_gate_high_mv fall_gate_low_mv fall_gate_high_mv
+print rise_us fall_us rise_overshoot_mv fall_overshoot_mv rise_gate_low_mv rise_gate_high_mv fall_gate_low_mv fall_gate_high_mv
 
 * kickback at inp through the 5 kOhm source, beyond the final level
 * Both are positive when inp passes its source's level, and are read from the end of each 10 ns edge.

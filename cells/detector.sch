@@ -57,7 +57,7 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-T {pair, fb side} 950 -215 0 0 0.22 0.22 {}
+T {pair, fb side; wells on vdd so the tail does not charge them} 950 -215 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 560 0 0 0 {name=M7
 W=15
 L=12
@@ -149,7 +149,7 @@ spiceprefix=X
 }
 T {17 units: I/2 - 5 units, sized at vin = 2.5 V} 1850 -455 0 0 0.22 0.22 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2140 -500 0 0 {name=MDP
-W=5
+W=4.5
 L=1
 nf=1
 mult=1
@@ -162,7 +162,7 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-T {boost pull-up mirror input} 2170 -455 0 0 0.22 0.22 {}
+T {boost pull-up mirror input; K near 56 carries the rise at ff_hot} 2170 -455 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2500 0 0 0 {name=MDN
 W=3
 L=1
@@ -289,10 +289,9 @@ N 1400 -400 1780 -400 {lab=vbp}
 N 760 -470 760 -320 {lab=tail}
 N 760 -320 760 -280 {lab=tail}
 N 580 -280 760 -280 {lab=tail}
+N 580 -250 620 -250 {lab=vdd}
 N 940 -280 760 -280 {lab=tail}
-N 580 -250 760 -250 {lab=tail}
-N 940 -250 760 -250 {lab=tail}
-N 760 -250 760 -280 {lab=tail}
+N 940 -250 900 -250 {lab=vdd}
 N 440 -250 540 -250 {lab=inp}
 N 440 -360 1020 -360 {lab=fb}
 N 1020 -360 1020 -250 {lab=fb}
@@ -375,3 +374,5 @@ C {lab_pin.sym} 520 -80 0 0 {name=l3 lab=d7}
 C {lab_pin.sym} 1000 -80 0 1 {name=l4 lab=d8}
 C {lab_pin.sym} 2380 -500 0 0 {name=l5 lab=en}
 C {lab_pin.sym} 2180 0 0 0 {name=l6 lab=en_n}
+C {lab_pin.sym} 620 -250 0 1 {name=l7 lab=vdd}
+C {lab_pin.sym} 900 -250 0 0 {name=l8 lab=vdd}

@@ -99,6 +99,16 @@ proc source_tie {array k side {via 1}} {
   }
 }
 
+# source strip to a strap above it, apart from the ring
+proc source_via {array k side} {
+  upvar $array a
+  set y [unit_y a $k]
+  set h [expr {$a(w) / 2 - 0.1}]
+  set s [strip_x a $side]
+  rect metal1 [expr {$s - 0.13}] [expr {$y - $h}] [expr {$s + 0.13}] [expr {$y + $h}]
+  rect via1 [expr {$s - 0.13}] [expr {$y - $h + 0.06}] [expr {$s + 0.13}] [expr {$y + $h - 0.06}]
+}
+
 # metal2 strap over the ring side and source strips, from y0 to y1
 proc strap {array side y0 y1} {
   upvar $array a
@@ -202,18 +212,27 @@ dict for {name count} $units {
 }
 puts "row order: $order"
 
-# input pair: ABBAABBA units of 20/8 between two dummies, drains on the left,
-# its own well and ring on tail
+# input pair: ABBAABBA units of 20/8 between two dummies, drains on the left.
+# Its well and ring are on vdd, so the tail does not charge the well as it follows fb
+# up a rising step; the sources reach the tail strap through vias of their own.
 set pair_order {M5 M6 M6 M5 M5 M6 M6 M5}
 stack pair pfet xpair [expr {$row(cx) + 21.0}] $pair_y 20 8 10
 foreach device $pair_order k {1 2 3 4 5 6 7 8} {
-  source_tie pair $k 1
+  source_via pair $k 1
   drain_stub pair $k -1 [dict get $buses [expr {$device eq "M5" ? "d7" : "d8"}]] [unit_y pair $k]
 }
 foreach k {0 9} {
   tie_dummy pair $k
-  source_tie pair $k 1
+  source_tie pair $k 1 0
 }
+
+# pair's ring to the row's ring, in metal1 over the top of both
+set bar_y [expr {$top + 0.3}]
+foreach {array side} {row 1 pair -1} {
+  set x [ring_x $array $side]
+  rect metal1 [expr {$x - 0.115}] [expr {[set ${array}(top)] - 1.0}] [expr {$x + 0.115}] [expr {$bar_y + 0.5}]
+}
+rect metal1 [expr {[ring_x row 1] - 0.115}] $bar_y [expr {[ring_x pair -1] + 0.115}] [expr {$bar_y + 0.5}]
 
 # NMOS mirrors: M7 to M11 in units of 7.5/12, common centroid, drains on the left
 set mirror_order {M7 M8 M9 M11 M11 M9 M8 M7}
@@ -299,7 +318,7 @@ foreach side {-1 1} {
 # output diodes, disable switches and the enable inverter, in a row below:
 # sources on the left, tied to the ring, whose left side rises to the rail
 foreach {name type x w l} {
-  mdp pfet 2.0 5 1
+  mdp pfet 2.0 4.5 1
   moffp pfet 7.5 2 0.5
   minvp pfet 12.8 4 0.5
   minvn nfet 17.0 2 0.5

@@ -5,8 +5,8 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 set runs [file join $root build signoff]
 set plots [file join $root doc plots]
-set corners {tt ss_cold ss_hot ff_cold}
-set colours {tt #0060c0 ss_cold #00a0a0 ss_hot #d06000 ff_cold #c00020}
+set corners {tt ss_cold ss_hot ff_cold ff_hot}
+set colours {tt #0060c0 ss_cold #00a0a0 ss_hot #d06000 ff_cold #c00020 ff_hot #8000a0}
 
 # a bench's data file in its run folder, which must hold rows of the expected width
 proc data {out bench corner columns} {
@@ -51,7 +51,7 @@ proc gnuplot {name script} {
   puts "plots: wrote doc/plots/$name.png"
 }
 
-# step response and boost currents at the four corners
+# step response and boost currents at the five corners
 foreach {name edge direction} {settle_rise 3e-6 "Rising step, 0.5 to 2.5 V" settle_fall 6e-6 "Falling step, 2.5 to 0.5 V"} {
   set figure [expr {$name eq "settle_rise" ? "rise_us" : "fall_us"}]
   set out {}
@@ -68,7 +68,7 @@ foreach {name edge direction} {settle_rise 3e-6 "Rising step, 0.5 to 2.5 V" sett
   lappend current "NaN with lines lw 1.5 lc rgb 'black' title 'pull-up, from vdd_boost'"
   lappend current "NaN with lines lw 1.5 dt 2 lc rgb 'black' title 'pull-down, into vss_boost (negative)'"
   gnuplot $name "
-    set multiplot layout 2,1 title \"$direction into 200 Ohm + 100 pF and 10 pF, 5 kOhm source\\nextracted leaves; tt, ss_cold, ss_hot, ff_cold\"
+    set multiplot layout 2,1 title \"$direction into 200 Ohm + 100 pF and 10 pF, 5 kOhm source\\nextracted leaves; tt, ss_cold, ss_hot, ff_cold, ff_hot\"
     set grid
     set xrange \[-0.2:2\]
     set key right center
@@ -84,7 +84,7 @@ foreach {name edge direction} {settle_rise 3e-6 "Rising step, 0.5 to 2.5 V" sett
 # loop gain, full load and 10 pF alone, at tt and at the corner of least margin
 set gain {}
 set phase {}
-foreach corner {tt ff_cold} {
+foreach corner {tt ff_hot} {
   set path [data plots-loop loop_wave $corner 5]
   set colour [dict get $colours $corner]
   set full [format %.1f [figure plots-loop loop_wave $corner pm_full_deg]]
@@ -95,7 +95,7 @@ foreach corner {tt ff_cold} {
   lappend phase "'$path' using 1:5 with lines lw 1.5 dt 2 lc rgb '$colour' notitle"
 }
 gnuplot loop "
-  set multiplot layout 2,1 title \"Loop gain, broken at fb, input at 2.5 V\\nextracted leaves; tt and ff_cold\"
+  set multiplot layout 2,1 title \"Loop gain, broken at fb, input at 2.5 V\\nextracted leaves; tt and ff_hot\"
   set grid
   set logscale x
   set format x '%.0s%c'
