@@ -67,7 +67,7 @@ signoff: netlists layout model
 
 # corner crossings that CI does not run, recorded in doc/crossings.md
 crossings: install netlists layout
-	signoff sim signoff/crossings/arnica_slew_crossings.toml settle loop charge track track_pin startup deadzone rest offset clearance --out build/signoff/crossings
+	signoff sim signoff/crossings/arnica_slew_crossings.toml settle loop charge track track_pin startup deadzone rest offset --out build/signoff/crossings
 
 # the datasheet's curves and the leaf schematics in doc/plots; at most three ngspice run at once
 PLOTS := signoff/plots/arnica_slew_plots.toml

@@ -149,7 +149,7 @@ spiceprefix=X
 }
 T {17 units: I/2 - 5 units, sized at vin = 2.5 V} 1850 -455 0 0 0.22 0.22 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2140 -500 0 0 {name=MDP
-W=4.5
+W=5
 L=1
 nf=1
 mult=1
@@ -162,7 +162,7 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-T {boost pull-up mirror input; K near 56 carries the rise at ff_hot} 2170 -455 0 0 0.22 0.22 {}
+T {boost pull-up mirror input} 2170 -455 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2500 0 0 0 {name=MDN
 W=3
 L=1

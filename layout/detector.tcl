@@ -318,7 +318,7 @@ foreach side {-1 1} {
 # output diodes, disable switches and the enable inverter, in a row below:
 # sources on the left, tied to the ring, whose left side rises to the rail
 foreach {name type x w l} {
-  mdp pfet 2.0 4.5 1
+  mdp pfet 2.0 5 1
   moffp pfet 7.5 2 0.5
   minvp pfet 12.8 4 0.5
   minvn nfet 17.0 2 0.5
