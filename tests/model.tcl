@@ -56,6 +56,16 @@ expect settle_error_fall_worse {dict get [settle_error {rise_us 1.05 fall_us 0.4
 expect settle_error_edges {set e [settle_error {rise_us 0.9 fall_us 0.55} $transistors]; list [dict get $e rise] [dict get $e fall]} {10 10} 1e-9
 expect_failure settle_error_missing {settle_error {rise_us 1.0} $transistors}
 
+# The worst small step, with the larger error on the first step and on the second, and a
+# step without its transistor run.
+set steps_first {1.75 {model {rise_us 0.6 fall_us 0.2} transistors {rise_us 0.5 fall_us 0.2}} 1.58 {model {rise_us 0.21 fall_us 0.2} transistors {rise_us 0.2 fall_us 0.2}}}
+set steps_second {1.75 {model {rise_us 0.5 fall_us 0.21} transistors {rise_us 0.5 fall_us 0.2}} 1.58 {model {rise_us 0.2 fall_us 0.1} transistors {rise_us 0.2 fall_us 0.2}}}
+expect small_steps_first_worse {dict get [small_steps_error $steps_first] worst} 20 1e-9
+expect small_steps_second_worse {dict get [small_steps_error $steps_second] worst} 50 1e-9
+expect small_steps_each {set e [small_steps_error $steps_second]; list [dict get $e 1.75 fall] [dict get $e 1.58 rise]} {5 0} 1e-9
+expect_failure small_steps_missing {small_steps_error {1.75 {model {rise_us 0.6 fall_us 0.2}}}}
+
+
 # the deck runner: a printed figure, a failed measure and a missing figure
 set deck "v1 a 0 2.5\n.control\necho init \$num_threads \$ngbehavior\nop\nlet level = v(a)\nprint level\n.endc\n.end"
 expect simulate_known {dict get [simulate known $deck level] level} 2.5 1e-9
@@ -77,7 +87,7 @@ proc sweep {folder} {
   set status [catch {exec tclsh [file join $::root tools sweep.tcl] $folder $table} text]
   return [list $status $text]
 }
-set corners {tt ss_cold ss_hot ff_cold}
+set corners {tt ss_cold ss_hot ff_cold ff_hot}
 foreach {name slow} {sweep_worst_first tt sweep_worst_last ff_cold} {
   set folder [file join $work $name]
   set tables {}

@@ -236,6 +236,20 @@ proc settle_error {model transistors} {
   return $errors
 }
 
+# each small step's errors, keyed by its final level, and the worst of them all
+proc small_steps_error {steps} {
+  set errors [dict create worst 0]
+  dict for {final runs} $steps {
+    foreach view {model transistors} {
+      if {![dict exists $runs $view]} { error "no $view run of the step to $final V" }
+    }
+    set step [settle_error [dict get $runs model] [dict get $runs transistors]]
+    dict set errors $final $step
+    if {[dict get $step worst] > [dict get $errors worst]} { dict set errors worst [dict get $step worst] }
+  }
+  return $errors
+}
+
 # The saturated boost current each way, 0.8 V from mid-range, from a transient. Two more
 # fixtures ramp fb and out at 3.75 V/us, as on a rising step: one with inp 0.8 V above
 # them, so that only the well of the detector's common source is charged, and one with inp
@@ -338,7 +352,9 @@ proc characterise {} {
   set share [dict get $slew tail_jump]
   set gate_source [expr {$share * $drag / (1 - $share)}]
   dict set parameters gate_source $gate_source
-  dict set parameters tail_capacitance [expr {$drag - $gate_source}]
+  # A capacitance cannot be negative. The fit's small errors can make it so where Cc is not
+  # the drawn one, and the model then refuses its card, so each is held at zero or above.
+  dict set parameters tail_capacitance [expr {max(0.0, $drag - $gate_source)}]
 
   foreach tag {0p5 1p5 2p5} name {low middle high} {
     dict set parameters up_$name [dict get $boost width_up_$tag]
@@ -362,8 +378,8 @@ proc characterise {} {
   dict set parameters ratio_down [expr {2 * $down_slope / $gm}]
 
   set well [expr {[dict get $boost_full well_drag_pf] * 1e-12 / $ratio_up}]
-  dict set parameters detector_capacitance $well
-  dict set parameters detector_gate [expr {[dict get $boost_full gate_drag_pf] * 1e-12 / $ratio_up - $well}]
+  dict set parameters detector_capacitance [expr {max(0.0, $well)}]
+  dict set parameters detector_gate [expr {max(0.0, [dict get $boost_full gate_drag_pf] * 1e-12 / $ratio_up - $well)}]
   return $parameters
 }
 
