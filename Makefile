@@ -59,10 +59,12 @@ wire-loads: netlists layout
 sim: install netlists layout
 	signoff sim signoff/arnica_slew.toml settle track --corner tt
 
+# the release bars once signoff/pending lists no row, as in .ci/run
 signoff: netlists layout model
+	release=--release; grep -v '^#' signoff/pending | grep -q '[^[:space:]]' && release=; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
-	  signoff run --release $$config || exit 1; \
+	  signoff run $$release $$config || exit 1; \
 	done
 
 # corner crossings that CI does not run, recorded in doc/crossings.md

@@ -69,12 +69,12 @@ The boost draws each device as one row of 50 fingers in its own guard ring, the 
 
 ## Detector
 
-layout/detector.tcl draws the detector in 35.6 x 321.2 um (11,444 um2). Every array is one generator call with `m` units stacked along y, each unit its own diffusion with its gate pads above and below it, so any unit can be wired to any net. Three such stacks stand side by side with a channel of metal3 buses between them: the skewed row on the left, the input pair above the NMOS mirrors on the right. Each unit's source strip is tied to its ring and to a metal2 strap over the ring's side, and each drain strip reaches its bus through a metal2 stub. The output diodes, the disable switches and the enable inverter sit in a row underneath, each in its own ring.
+layout/detector.tcl draws the detector in 35.6 x 321.2 um (11,444 um2). Every array is one generator call with `m` units stacked along y, each unit its own diffusion with its gate pads above and below it, so any unit can be wired to any net. Three such stacks stand side by side with a channel of metal3 buses between them: the skewed row on the left, the input pair above the NMOS mirrors on the right. Each unit's source strip is tied to its ring and to a metal2 strap over the ring's side, except in the input pair, whose sources reach the strap through their own vias and leave the ring on vdd. Each drain strip reaches its bus through a metal2 stub. The output diodes, the disable switches and the enable inverter sit in a row underneath, each in its own ring.
 
 | Array | Units | Order (bottom to top) | Well and ring |
 |---|---|---|---|
 | skewed row | 90 of 2/8: M4 44, M10 27, M12 17, one dummy at each end | mirror-symmetric, built from the counts (below) | n-well and ring on vdd |
-| input pair | 10 of 20/8: M5 4, M6 4, one dummy at each end | M5 M6 M6 M5 M5 M6 M6 M5 | own n-well and ring on tail |
+| input pair | 10 of 20/8: M5 4, M6 4, one dummy at each end | M5 M6 M6 M5 M5 M6 M6 M5 | own n-well and ring on vdd, joined to the row's ring over the top; sources to the tail strap through their own vias |
 | NMOS mirrors | 10 of 7.5/12: M7, M8, M9, M11 two each, one dummy at each end | M7 M8 M9 M11 M11 M9 M8 M7 | p-tap ring on vss |
 
 The dummies have gate, source and drain on their ring's net, so LVS drops them. LVS merges the units into the schematic's devices.
@@ -119,10 +119,10 @@ From `signoff extract signoff/detector.toml detector` (build/extracted/detector.
 
 | Net | Total | Largest parts |
 |---|---|---|
-| d7 | 85.5 | tail 28.9, vss 24.1, d8 23.4, inp 7.7 |
-| d8 | 92.9 | vss 34.8, d7 23.4, tail 17.8, fb 9.7 |
-| tail | 476.7 | vss 310.4 (mostly the pair's n-well), d7 28.9, pull_down 26.9, fb 24.8, inp 23.0, vdd 22.0 |
+| d7 | 85.6 | vss 24.1, d8 23.4, tail 15.6, vdd 13.5, inp 7.7 |
+| d8 | 92.9 | vss 34.8, d7 23.4, vdd 17.5, fb 9.7 |
+| tail | 202.1 | vdd 78.9 (the pair's junctions to its well), vss 32.4, pull_down 26.7, fb 15.9, d7 15.6, pull_up_n 12.5 |
 | pull_up_n | 87.9 | vdd 21.0, pull_down 20.8, vss 17.8, vbp 13.4, tail 12.5 |
-| pull_down | 81.7 | tail 26.9, pull_up_n 20.8, vss 18.0, vdd 9.2 |
+| pull_down | 81.8 | tail 26.7, pull_up_n 20.8, vss 18.0, vdd 9.4 |
 
-The tail's well capacitance slows the rising step: doc/failures/detector-tail-well.md gives the figures.
+With the pair's well on its tail, the tail carried 310 fF to vss, which slowed and overshot the rising step. doc/failures/detector-tail-well.md gives the figures and the move of the well to vdd.
