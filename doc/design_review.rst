@@ -98,10 +98,65 @@ The landed first cut was later read as a design review, with the netlists, bench
      - Settle bench on the extracted buffer: 54 to 70 mV on the rise and 199 to 279 mV on the fall over the four corners, largest at ss_cold on the fall.
    * - C6
      - The claim that the dead zone clears the buffer's offset plus the detector's mismatch at 3 sigma was checked only through its consequence, the boost current at rest.
-     - The clearance bench reads inp minus fb at rest in the closed loop, opens the loop in the same mismatch sample and finds that sample's two thresholds. Its rows hold the mean minus 3 sigma above zero at every corner and input.
+     - The offset bench reads inp minus fb at rest in the closed loop, opens the loop in the same mismatch sample and finds that sample's two thresholds, so one run per sample serves both the error and the clearance rows. Its rows hold the mean minus 3 sigma above zero at every corner and input.
      - clearance_up and clearance_down in signoff/arnica_slew.toml, 30 samples, extracted leaves, 2026-12-23: narrowest 29.8 mV (pull-up side, ff_cold, vin = 0.5 V) and 39.0 mV (pull-down side, ff_cold, vin = 2.5 V).
 
    * - C7
      - The model meets the specification's 15% on the 2 V step, but on steps of 80 and 250 mV the sweep's transistor checks put it 9 to 52% off, because the transistors' boost turns on about 120 ns after a small edge and the model's at once.
      - Not fixed. runs/model_sweep.csv records the model's error on every checked step, and the datasheet gives those figures beside the sweep, so the model's small-step settling is not taken for the transistors'.
      - ``make sweep``, 2026-12-23: runs/model_sweep.csv.
+
+Review of the drawn buffer
+--------------------------
+
+The drawn buffer was read as a design review, with the extracted leaves, the flat extraction, three crossings outside the locked corners and a clean-clone CI run in hand. Its findings and the runs that now cover them are below. Figures named leaves come from ``signoff run signoff/arnica_slew.toml`` and figures named whole from ``signoff run signoff/arnica_slew_drawn.toml``, both of 2026-12-23 on the drawn cells with the detector's well on vdd.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 30 32
+
+   * - ID
+     - Failing case
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - D1
+     - The slowest and least stable condition lay outside the locked corners: ff at 4.5 V and 85 C with low R and C, where the rise overshot by about 100 mV, settled in 1.11 us and the full-load margin was 56.3 degrees.
+     - ff_hot is the fifth locked corner. Every configuration runs it, and the project's mismatch rows name it.
+     - Whole: at ff_hot the rise settles in 0.760 us with 6.6 mV of overshoot, the fall in 0.650 us, and the margins are 57.0 degrees (full load) and 77.3 degrees (10 pF). The plan's aim of 60 degrees at ff_hot is not reached.
+   * - D2
+     - The rise overshot because the detector tail paid for its well's charge. With that capacitor deleted, the rise approached from below and took 0.80 us at tt and 0.97 us at ss_hot.
+     - The pair's well is on vdd (doc/failures/detector-tail-well.md, which compares the candidates and explains why the note's first run and the whole extraction's differed). K stays 50, between overshoot at the low-Cc corners and a slow approach at the high-Cc ones. Overshoot rows of 20 mV on either edge hold at every corner.
+     - Whole: rise 0.650 to 0.991 us, worst at ss_hot, and overshoot at most 6.6 mV (ff_hot); fall 0.530 to 0.863 us. Both stretch rows of 1.0 us are met at every corner, the aim of 0.7 us only at ff_cold. The second-stage gate still dips to its off level for the first 80 ns of the rise (signoff/pending).
+   * - D3
+     - The largest output error seen was at fs, 5.5 V and 85 C: -4.83 mV at 3 sigma, at no locked corner.
+     - sf_cold and fs_hot are crossings of ``make crossings``, with the error and clearance rows at 30 samples.
+     - doc/crossings.md.
+   * - D4
+     - The model was 9 to 52% off on steps of 80 and 250 mV, because its boost turned on at once.
+     - The comparator outputs were made nodes with capacitances from a turn-on deck, in three recorded attempts. None brought the small steps within 15%, and the nodes broke the 2 V row at the ff corners, so they were taken out (doc/failures/model-comparator-nodes.md).
+     - model_small_steps, printed by the model bench at every corner and open in signoff/pending.
+   * - D5
+     - No mismatch sample ran on the flat extraction.
+     - The whole configuration settles 10 samples at ss_hot and ff_hot.
+     - Whole: worst rise 0.993 us (ss_hot) and worst fall 0.881 us (ss_hot) over 10 samples; at ff_hot 0.834 and 0.65 us.
+   * - D6
+     - CI took 20 minutes for one buffer at four corners.
+     - The offset bench also reads the clearance, so one run per sample serves both rows (450 runs fewer at five corners). fault_skew_copied aims at a rest row without mismatch (15 runs instead of 300).
+     - The CI time of the closing run of .ci/run.
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 30 32
+
+   * - ID
+     - Failing case
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - U1
+     - A tail boost (copies of the comparators' excess into the amplifier's tail) makes the integrator faster while the output stage is short of current, so the second-stage gate is driven to vss and the overshoot stays.
+     - Not built. The rise is cured at the detector well instead (D2).
+     - Overshoot rows and the settle bench's gate excursion at every corner, leaves and whole.
+

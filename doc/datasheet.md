@@ -56,7 +56,7 @@ The drawn buffer is 249 x 353 um (87,885 um2):
 | Tap voltage at inp | 0.5 to 2.5 V, from a source of up to 5 kOhm |
 | Load at out | 200 Ohm in series with 100 pF, plus 10 pF at the pin; or 10 pF alone |
 
-Every figure below was simulated at the four corners of the specification:
+Every figure below was simulated at the five locked corners:
 
 | Corner | Process | vdd | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -64,6 +64,7 @@ Every figure below was simulated at the four corners of the specification:
 | ss_cold | slow | 4.5 V | -40 C | high |
 | ss_hot | slow | 4.5 V | 85 C | high |
 | ff_cold | fast | 5.5 V | -40 C | low |
+| ff_hot | fast | 4.5 V | 85 C | low |
 
 ## Results
 
@@ -136,13 +137,13 @@ The figures with the fault, and its model_settling figures, come from the model 
 
 ## Curves
 
-The rising and falling 2 V steps at the four corners, on the extracted leaves, with the currents of the two boost supplies. The pull-up spike on the rise lasts about 40 ns. After it the pull-up carries about 270 uA while out moves, because charging the detector's common source takes from the comparator.
+The rising and falling 2 V steps at the five corners, on the extracted leaves, with the currents of the two boost supplies. The pull-up boost turns on about 80 ns after the rising edge, while its comparator swings the boost gate, and then carries 0.3 to 0.45 mA while out moves.
 
 ![Rising step](plots/settle_rise.png)
 
 ![Falling step](plots/settle_fall.png)
 
-Loop gain and phase with the loop broken at fb, for the full load and for 10 pF alone, at tt and at ff_cold, where the margins are least:
+Loop gain and phase with the loop broken at fb, for the full load and for 10 pF alone, at tt and at ff_hot, where the margins are least:
 
 ![Loop gain](plots/loop.png)
 
