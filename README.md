@@ -35,6 +35,8 @@ The four leaf cells are xschem schematics in cells/. The top level, `arnica_slew
 
 ## Results
 
+The table below and the datasheet's result tables are still those of the four-corner runs with the detector pair's well on its tail. The runs of the current design at five corners, with that well on vdd, are summarised in doc/design_review.rst (D1 to D6) and doc/failures/detector-tail-well.md, and the rows they miss stand in signoff/pending (model_settling at ff_cold, 15.27%, and model_small_steps).
+
 doc/datasheet.md gives every figure with its view and its run, the curves, the model's parameters and sweep, the planted faults, and what was run and what was not. The main figures, all from runs of 2026-12-23:
 
 | Specification row | Limit | View, run | Typical (tt) | Worst | Where |
