@@ -7,9 +7,6 @@ set header $env(SIGNOFF_HEADER)
 set netlist $env(SIGNOFF_NETLIST)
 set osdi [file join $root build model arnica_slew.osdi]
 
-# Cc as drawn, four MIM units, which the model shares
-set cc 5.2e-12
-
 proc fail {message} {
   puts stderr "model: $message"
   exit 1
@@ -43,7 +40,7 @@ proc simulate {name body figures} {
     }
   }
   set values [dict create]
-  foreach {- key value} [regexp -all -inline -line {^(\w+)\s+=\s+(\S+)\s*$} $log] {
+  foreach {- key value} [regexp -all -inline -line {^(\w+)\s*=\s*(\S+)\s*$} $log] {
     if {[string is double -strict $value]} { dict set values $key $value }
   }
   foreach figure $figures {
@@ -144,6 +141,172 @@ print class_a_ua
 .end" {class_a_ua}
 }
 
+# The second stage and its compensation as elements, from two buffers at rest at mid-range
+# with the loop closed for DC only. In the first, the gate is driven through 1 F and out is
+# held: the current out of out is -gm2 plus the branch to the gate (Cc in series with Rz,
+# beside the gate-to-out capacitance), and the gate takes that branch plus its own load.
+# In the second, out is driven and the gate held, so out takes the branch plus its own load.
+# In the third, the first stage's diode is driven, as its conductance and capacitance. In
+# the fourth, fb is driven with the pair's common source and the diode held: what the fb
+# device's drain then takes beyond its transconductance is its channel charge. In the
+# fifth, the detector's fb-side diode is driven, which both comparators mirror.
+proc measure_stage {} {
+  set frequencies {1k 10meg 100meg 1g}
+  set reads {}
+  set figures {}
+  foreach frequency $frequencies {
+    foreach admittance {gate transfer out mirror feed detector} {
+      foreach part {real imag} {
+        append reads "meas ac ${admittance}_${part}_$frequency find ${admittance}_$part at=$frequency\n"
+        lappend figures ${admittance}_${part}_$frequency
+      }
+    }
+  }
+  set values [simulate amplifier_stage "[circuit]
+.include $::root/benches/buffer.inc
+ven en 0 {vdd}
+vin source 0 1.5
+xdriven vdd 0 vdd_boost vss_boost ibias en inp fb out arnica_slew
+rclose out fb 1g
+chold fb 0 1
+vsense out out_held 0
+cout_held out_held 0 1
+vdrive drive 0 dc 0 ac 1
+cdrive drive xdriven.xamplifier.gate 1
+xheld vdd 0 vdd_boost vss_boost ibias_held en inp fb_held out_held_gate arnica_slew
+iref_held vdd ibias_held 10u
+rref_held vdd ibias_held 5meg
+rclose_held out_held_gate fb_held 1g
+chold_held fb_held 0 1
+cgate_held xheld.xamplifier.gate 0 1
+vdrive_out drive_out 0 dc 0 ac 1
+cdrive_out drive_out out_held_gate 1
+xmirror vdd 0 vdd_boost vss_boost ibias_mirror en inp fb_mirror out_mirror arnica_slew
+iref_mirror vdd ibias_mirror 10u
+rref_mirror vdd ibias_mirror 5meg
+rclose_mirror out_mirror fb_mirror 1g
+chold_mirror fb_mirror 0 1
+cgate_mirror xmirror.xamplifier.gate 0 1
+vdrive_mirror drive_mirror 0 dc 0 ac 1
+cdrive_mirror drive_mirror xmirror.xamplifier.d1 1
+xfeed vdd 0 vdd_boost vss_boost ibias_feed en inp fb_feed out_feed arnica_slew
+iref_feed vdd ibias_feed 10u
+rref_feed vdd ibias_feed 5meg
+rclose_feed out_feed fb_feed 1g
+cout_feed out_feed 0 1
+ctail_feed xfeed.xamplifier.tail 0 1
+vsense_feed xfeed.xamplifier.d1 d1_held 0
+cd1_feed d1_held 0 1
+vdrive_feed drive_feed 0 dc 0 ac 1
+cdrive_feed drive_feed fb_feed 1
+xdetector_mirror vdd 0 vdd_boost vss_boost ibias_detector en inp fb_detector out_detector arnica_slew
+iref_detector vdd ibias_detector 10u
+rref_detector vdd ibias_detector 5meg
+rclose_detector out_detector fb_detector 1g
+chold_detector fb_detector 0 1
+vdrive_detector drive_detector 0 dc 0 ac 1
+cdrive_detector drive_detector xdetector_mirror.xdetector.d8 1
+.control
+echo init \$num_threads \$ngbehavior
+save v(xdriven.xamplifier.gate) i(vdrive) i(vsense) v(out_held_gate) i(vdrive_out) v(xmirror.xamplifier.d1) i(vdrive_mirror) i(vsense_feed) v(fb_feed) i(vdrive_detector) v(xdetector_mirror.xdetector.d8)
+ac dec 10 1k 1g
+let gate = -i(vdrive) / v(xdriven.xamplifier.gate)
+let transfer = i(vsense) / v(xdriven.xamplifier.gate)
+let out = -i(vdrive_out) / v(out_held_gate)
+let mirror = -i(vdrive_mirror) / v(xmirror.xamplifier.d1)
+let feed = i(vsense_feed) / v(fb_feed)
+let detector = -i(vdrive_detector) / v(xdetector_mirror.xdetector.d8)
+let gate_real = real(gate)
+let gate_imag = imag(gate)
+let transfer_real = real(transfer)
+let transfer_imag = imag(transfer)
+let out_real = real(out)
+let out_imag = imag(out)
+let mirror_real = real(mirror)
+let mirror_imag = imag(mirror)
+let feed_real = real(feed)
+let feed_imag = imag(feed)
+let detector_real = real(detector)
+let detector_imag = imag(detector)
+$reads.endc
+.end" $figures]
+  return [stage_elements $values]
+}
+
+# The branch from the gate to out is jw Cgo + jw Cc / (1 + jw Rz Cc). Its resistance and Cc
+# come from 10 MHz, where both matter, and Cgo from 1 GHz, where the branch is Rz alone;
+# a few rounds settle the three. What is left at each node at 100 MHz is its own capacitance.
+proc stage_elements {values} {
+  set v $values
+  set gm2 [expr {-[dict get $v transfer_real_1k]}]
+  if {$gm2 <= 0} { error "the second stage has no transconductance at rest ($gm2 S)" }
+  foreach frequency {10meg 100meg 1g} hertz {1e7 1e8 1e9} {
+    set branch_real($frequency) [expr {[dict get $v transfer_real_$frequency] + $gm2}]
+    set branch_imag($frequency) [expr {[dict get $v transfer_imag_$frequency]}]
+    set omega($frequency) [expr {2 * acos(-1) * $hertz}]
+  }
+  set gate_out 0.0
+  for {set round 0} {$round < 8} {incr round} {
+    set real $branch_real(10meg)
+    set imag [expr {$branch_imag(10meg) - $omega(10meg) * $gate_out}]
+    set magnitude [expr {$real * $real + $imag * $imag}]
+    set rz [expr {$real / $magnitude}]
+    set cc [expr {1 / ($omega(10meg) * $imag / $magnitude)}]
+    set product [expr {$omega(1g) * $rz * $cc}]
+    set series_imag [expr {$omega(1g) * $cc / (1 + $product * $product)}]
+    set gate_out [expr {max(0.0, ($branch_imag(1g) - $series_imag) / $omega(1g))}]
+  }
+  if {$rz <= 0 || $cc <= 0} { error "the branch from the gate to out is no series R and C (Rz $rz, Cc $cc)" }
+  return [dict create gm2 $gm2 rz $rz cc $cc gate_out $gate_out \
+    gate_capacitance [expr {([dict get $v gate_imag_100meg] - $branch_imag(100meg)) / $omega(100meg)}] \
+    out_capacitance [expr {([dict get $v out_imag_100meg] - $branch_imag(100meg)) / $omega(100meg)}] \
+    mirror_capacitance [expr {[dict get $v mirror_imag_10meg] / $omega(10meg)}] \
+    mirror_conductance [dict get $v mirror_real_1k] \
+    channel_feed [expr {[dict get $v feed_imag_10meg] / $omega(10meg)}] \
+    detector_mirror_capacitance [expr {[dict get $v detector_imag_10meg] / $omega(10meg)}] \
+    detector_mirror_conductance [dict get $v detector_real_1k] \
+    gate_conductance [dict get $v gate_real_1k] \
+    out_conductance [dict get $v out_real_1k]]
+}
+
+# The inputs' capacitances at 1 MHz, with the loop closed for DC only and out held: fb is
+# driven and inp held, which gives what couples fb into inp, and inp is driven and fb
+# held, which gives all that loads inp. The same deck runs on the model and the transistors.
+proc measure_inputs {name circuit} {
+  simulate $name "$circuit
+vdd vdd 0 {vdd}
+vboost vdd_boost 0 {vdd}
+vboost_return vss_boost 0 0
+ven en 0 {vdd}
+xcoupling vdd 0 vdd_boost vss_boost ibias en inp fb out arnica_slew
+iref vdd ibias 10u
+rref vdd ibias 5meg
+vin inp 0 1.5
+rclose out fb 1g
+cout out 0 1
+vdrive drive 0 dc 0 ac 1
+cdrive drive fb 1
+xloaded vdd 0 vdd_boost vss_boost ibias_loaded en inp_loaded fb_loaded out_loaded arnica_slew
+iref_loaded vdd ibias_loaded 10u
+rref_loaded vdd ibias_loaded 5meg
+vin_loaded inp_level 0 1.5
+rin_loaded inp_level inp_loaded 1g
+rclose_loaded out_loaded fb_loaded 1g
+cout_loaded out_loaded 0 1
+cfb_loaded fb_loaded 0 1
+vdrive_loaded drive_loaded 0 dc 0 ac 1
+cdrive_loaded drive_loaded inp_loaded 1
+.control
+echo init \$num_threads \$ngbehavior
+save i(vin) v(fb) i(vdrive_loaded) v(inp_loaded)
+ac lin 1 1meg 1meg
+let coupling_pf = imag(i(vin) / v(fb)) / (2 * pi * 1meg) * 1e12
+let loaded_pf = imag(-i(vdrive_loaded) / v(inp_loaded)) / (2 * pi * 1meg) * 1e12
+print coupling_pf loaded_pf
+.endc
+.end" {coupling_pf loaded_pf}
+}
+
 # Boost current against the input difference, with the loop open and fb and out held at
 # each common mode. A line through the 20 and 60 uA points of each side gives its threshold
 # and slope. The detector alone drives the boost, as in the dead-zone bench, since the
@@ -189,6 +352,20 @@ print down_first_$tag down_second_$tag
 "
     lappend figures up_first_$tag up_second_$tag down_first_$tag down_second_$tag
   }
+
+  # each diode's gate voltage at the same two points, at mid-range
+  lappend saved v(vdd) v(xfixture_1p5.pull_up_n) v(xfixture_1p5.pull_down)
+  append up_side "let up_gate = v(vdd) - v(xfixture_1p5.pull_up_n)
+meas dc up_gate_first find up_gate when up=20u rise=1
+meas dc up_gate_second find up_gate when up=60u rise=1
+print up_gate_first up_gate_second
+"
+  append down_side "let down_gate = v(xfixture_1p5.pull_down)
+meas dc down_gate_first find down_gate when down=20u rise=1
+meas dc down_gate_second find down_gate when down=60u rise=1
+print down_gate_first down_gate_second
+"
+  lappend figures up_gate_first up_gate_second down_gate_first down_gate_second
   # Each side is swept outwards from zero in 2 mV steps, between which the measures interpolate.
   set values [simulate boost "$body
 .control
@@ -211,6 +388,42 @@ $down_side
     dict set values gm_down_$tag $slope
   }
   return $values
+}
+
+# Each comparator's output node as a capacitance, with its diode conducting about 100 uA
+# of boost and out held mid-range, so that the boost device's gate is in it as it turns on.
+proc measure_comparator_nodes {} {
+  simulate comparator_nodes "[circuit]
+[fixture]
+vlevel level 0 1.5
+vup up_difference 0 0.1
+vdown down_difference 0 -0.1
+xup vdd en level up_difference up_supply up_return fixture
+vup_supply up_supply 0 {vdd}
+vup_return up_return 0 0
+xdown vdd en level down_difference down_supply down_return fixture
+vdown_supply down_supply 0 {vdd}
+vdown_return down_return 0 0
+vdrive_up drive_up 0 dc 0 ac 1
+cdrive_up drive_up xup.pull_up_n 1
+vdrive_down drive_down 0 dc 0 ac 1
+cdrive_down drive_down xdown.pull_down 1
+.control
+echo init \$num_threads \$ngbehavior
+save i(vdrive_up) v(xup.pull_up_n) i(vdrive_down) v(xdown.pull_down)
+ac lin 1 10meg 10meg
+let up_capacitance_pf = imag(-i(vdrive_up) / v(xup.pull_up_n)) / (2 * pi * 10meg) * 1e12
+let down_capacitance_pf = imag(-i(vdrive_down) / v(xdown.pull_down)) / (2 * pi * 10meg) * 1e12
+print up_capacitance_pf down_capacitance_pf
+.endc
+.end" {up_capacitance_pf down_capacitance_pf}
+}
+
+# A square-law diode through two points of its current and gate voltage, as threshold and beta
+proc diode_law {current_first gate_first current_second gate_second} {
+  set slope [expr {(sqrt($current_second) - sqrt($current_first)) / ($gate_second - $gate_first)}]
+  if {$slope <= 0} { error "the diode's current does not grow with its gate voltage" }
+  return [list [expr {$gate_first - sqrt($current_first) / $slope}] [expr {2 * $slope * $slope}]]
 }
 
 # The foot and the slope of a straight line through the differences at which a boost current
@@ -330,25 +543,25 @@ print quiescent_ua
 
 # every block figure of the corner, as the model's parameters
 proc characterise {} {
-  global cc
   set gbw [measure_gbw]
   set slew [measure_slew]
   set class_a [measure_class_a]
+  set stage [measure_stage]
   set boost [measure_boost]
   set boost_full [measure_boost_full]
   set quiescent [measure_quiescent]
+  set miller [expr {[dict get $stage cc] + [dict get $stage gate_out]}]
 
-  set parameters [dict create \
-    cc $cc \
+  set parameters [dict merge $stage [dict create \
     gbw [expr {[dict get $gbw gbw_mhz] * 1e6}] \
     slew_rate [expr {[dict get $slew slew_fall_v_us] * 1e6}] \
     gate_rest [dict get $slew gate_rest_v] \
     class_a [expr {[dict get $class_a class_a_ua] * 1e-6}] \
-    quiescent [expr {[dict get $quiescent quiescent_ua] * 1e-6}]]
+    quiescent [expr {[dict get $quiescent quiescent_ua] * 1e-6}]]]
 
   # The rise's drag is the well and the inp side's gate capacitance together, and the
   # share of the edge splits it between them.
-  set drag [expr {$cc * ([dict get $slew slew_fall_v_us] / [dict get $slew slew_rise_v_us] - 1)}]
+  set drag [expr {$miller * ([dict get $slew slew_fall_v_us] / [dict get $slew slew_rise_v_us] - 1)}]
   set share [dict get $slew tail_jump]
   set gate_source [expr {$share * $drag / (1 - $share)}]
   dict set parameters gate_source $gate_source
@@ -377,9 +590,34 @@ proc characterise {} {
   dict set parameters ratio_up $ratio_up
   dict set parameters ratio_down [expr {2 * $down_slope / $gm}]
 
+  # Each diode carries 1/K of its boost device's current at the same gate voltage.
+  set ratio_down [dict get $parameters ratio_down]
+  lassign [diode_law [expr {20e-6 / $ratio_up}] [dict get $boost up_gate_first] \
+    [expr {60e-6 / $ratio_up}] [dict get $boost up_gate_second]] threshold beta
+  dict set parameters up_threshold $threshold
+  dict set parameters up_beta $beta
+  lassign [diode_law [expr {20e-6 / $ratio_down}] [dict get $boost down_gate_first] \
+    [expr {60e-6 / $ratio_down}] [dict get $boost down_gate_second]] threshold beta
+  dict set parameters down_threshold $threshold
+  dict set parameters down_beta $beta
+  set nodes [measure_comparator_nodes]
+  dict set parameters up_capacitance [expr {[dict get $nodes up_capacitance_pf] * 1e-12}]
+  dict set parameters down_capacitance [expr {[dict get $nodes down_capacitance_pf] * 1e-12}]
+
   set well [expr {[dict get $boost_full well_drag_pf] * 1e-12 / $ratio_up}]
   dict set parameters detector_capacitance [expr {max(0.0, $well)}]
   dict set parameters detector_gate [expr {max(0.0, [dict get $boost_full gate_drag_pf] * 1e-12 / $ratio_up - $well)}]
+
+  # The pair nodes give the model part of the inputs' capacitance; the inputs' own elements
+  # take the rest, so that the model's tap is loaded as the transistors' is.
+  dict set parameters input_coupling 0
+  dict set parameters input_capacitance 0
+  set transistors [measure_inputs amplifier_inputs [circuit]]
+  set model [measure_inputs model_inputs [model_circuit $parameters]]
+  set coupling [expr {max(0.0, ([dict get $transistors coupling_pf] - [dict get $model coupling_pf]) * 1e-12)}]
+  set loaded [expr {([dict get $transistors loaded_pf] - [dict get $model loaded_pf]) * 1e-12}]
+  dict set parameters input_coupling $coupling
+  dict set parameters input_capacitance [expr {max(0.0, $loaded - $coupling)}]
   return $parameters
 }
 
@@ -397,10 +635,9 @@ proc step_source {start final} {
   return "vin source 0 pwl(0 $start 3u $start 3.01u $final 6u $final 6.01u $start 9u $start)"
 }
 
-proc settle_control {name {first {}}} {
+proc settle_control {name} {
   global root
   return ".control
-$first
 echo init \$num_threads \$ngbehavior
 save v(out) i(vboost) i(vboost_return)
 tran 2n 9u
@@ -421,30 +658,67 @@ wrdata $name.data v(out) i(vboost) i(vboost_return)
 }
 
 # The model's deck needs no kit, so it takes from the header only the simulator's options.
-proc settle_model {name parameters start final} {
-  global root osdi header
+# The model stands in a subcircuit of the buffer's name and ports, so that a deck's body
+# serves the transistors and the model alike.
+proc model_circuit {parameters} {
+  global osdi header
   set fh [open $header]
   set options [join [regexp -all -inline -line {^\.option.*$} [read $fh]] \n]
   close $fh
-  simulate $name ".param vdd=$::env(SIGNOFF_VDD)
+  return ".param vdd=$::env(SIGNOFF_VDD)
 .temp $::env(SIGNOFF_TEMP)
 $options
-.include $root/benches/buffer.inc
-ven en 0 {vdd}
-[step_source $start $final]
-ndut vdd 0 vdd_boost vss_boost ibias en inp out out buffer
+.subckt arnica_slew vdd vss vdd_boost vss_boost ibias en inp fb out
+ndut vdd vss vdd_boost vss_boost ibias en inp fb out buffer
+.ends
 [card $parameters]
-.include $root/benches/full_load.inc
-[settle_control $name "pre_osdi $osdi"]" {rise_us fall_us}
+.control
+pre_osdi $osdi
+.endc"
 }
 
-proc settle_transistors {name start final} {
+proc settle {name circuit start final} {
   global root
-  simulate $name "[circuit]
+  simulate $name "$circuit
 .include $root/benches/buffer.inc
 ven en 0 {vdd}
 [step_source $start $final]
 xdut vdd 0 vdd_boost vss_boost ibias en inp out out arnica_slew
 .include $root/benches/full_load.inc
 [settle_control $name]" {rise_us fall_us}
+}
+
+proc settle_model {name parameters start final} {
+  settle $name [model_circuit $parameters] $start $final
+}
+
+proc settle_transistors {name start final} {
+  settle $name [circuit] $start $final
+}
+
+# the loop bench's own body, broken at fb with the full load and with 10 pF alone
+proc loop {name circuit} {
+  global root
+  simulate $name "$circuit
+.control
+echo init \$num_threads \$ngbehavior
+.endc
+.include $root/benches/loop.inc
+.end" {pm_full_deg pm_pin_deg ugf_full_mhz ugf_pin_mhz}
+}
+
+# Each load's unity-gain frequency as a relative error and its margin as a difference in
+# degrees, model against transistors, and the worst of each.
+proc loop_error {model transistors} {
+  set errors [dict create frequency_pct 0 margin_deg 0]
+  foreach load {full pin} {
+    set measured [dict get $transistors ugf_${load}_mhz]
+    set frequency [expr {abs([dict get $model ugf_${load}_mhz] - $measured) / $measured * 100}]
+    set margin [expr {abs([dict get $model pm_${load}_deg] - [dict get $transistors pm_${load}_deg])}]
+    dict set errors ${load}_frequency_pct $frequency
+    dict set errors ${load}_margin_deg $margin
+    if {$frequency > [dict get $errors frequency_pct]} { dict set errors frequency_pct $frequency }
+    if {$margin > [dict get $errors margin_deg]} { dict set errors margin_deg $margin }
+  }
+  return $errors
 }
