@@ -563,10 +563,10 @@ proc characterise {} {
   # share of the edge splits it between them.
   set drag [expr {$miller * ([dict get $slew slew_fall_v_us] / [dict get $slew slew_rise_v_us] - 1)}]
   set share [dict get $slew tail_jump]
-  set gate_source [expr {$share * $drag / (1 - $share)}]
-  dict set parameters gate_source $gate_source
   # A capacitance cannot be negative. The fit's small errors can make it so where Cc is not
   # the drawn one, and the model then refuses its card, so each is held at zero or above.
+  set gate_source [expr {max(0.0, $share * $drag / (1 - $share))}]
+  dict set parameters gate_source $gate_source
   dict set parameters tail_capacitance [expr {max(0.0, $drag - $gate_source)}]
 
   foreach tag {0p5 1p5 2p5} name {low middle high} {
