@@ -150,3 +150,35 @@ gnuplot model "
   [join $panels \n]
   unset multiplot
 "
+
+# the model's loop over the transistors', both loads, from the same run folder
+foreach view {model transistor} {
+  set path [file join $folder ${view}_loop.data]
+  if {![file exists $path] || [file size $path] == 0} { error "plots: no data in $path" }
+  set $view $path
+}
+set gain {}
+set phase {}
+foreach {load column} {{full load} 2 {10 pF alone} 6} {
+  set dash [expr {$load eq "full load" ? 1 : 2}]
+  lappend gain "'$transistor' using 1:$column with lines lw 2 dt $dash lc rgb '#0060c0' title 'extracted transistors, $load'"
+  lappend gain "'$model' using 1:$column with lines lw 1.5 dt $dash lc rgb '#c00020' title 'Verilog-A model, $load'"
+  lappend phase "'$transistor' using 1:[expr {$column + 2}] with lines lw 2 dt $dash lc rgb '#0060c0' notitle"
+  lappend phase "'$model' using 1:[expr {$column + 2}] with lines lw 1.5 dt $dash lc rgb '#c00020' notitle"
+}
+gnuplot model_loop "
+  set multiplot layout 2,1 title \"The model's loop over the transistors', broken at fb, input at 2.5 V, tt\\nmodel parameters from the block decks of the same run\"
+  set grid
+  set logscale x
+  set format x '%.0s%c'
+  set xrange \[1e3:1e8\]
+  set ylabel 'loop gain (dB)'
+  set key left bottom
+  plot [join $gain {, }]
+  set xlabel 'frequency (Hz)'
+  set ylabel 'phase (deg)'
+  set yrange \[-270:0\]
+  set ytics 45
+  plot [join $phase {, }], -180 with lines lc rgb 'gray' notitle
+  unset multiplot
+"

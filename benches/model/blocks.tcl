@@ -704,6 +704,13 @@ proc loop {name circuit} {
 echo init \$num_threads \$ngbehavior
 .endc
 .include $root/benches/loop.inc
+.control
+let full_db = db(-v(out_full) / v(fb_full))
+let full_deg = cph(-v(out_full) / v(fb_full)) * 180 / pi
+let pin_db = db(-v(out_pin) / v(fb_pin))
+let pin_deg = cph(-v(out_pin) / v(fb_pin)) * 180 / pi
+wrdata $name.data full_db full_deg pin_db pin_deg
+.endc
 .end" {pm_full_deg pm_pin_deg ugf_full_mhz ugf_pin_mhz}
 }
 

@@ -31,3 +31,5 @@ The delay itself is right; what differs is the closed loop around it. On the 1.7
 ## Fix
 
 Not found within three attempts. The nodes put the 2 V step past the settling row's 15% at ff_cold and ff_hot, which the static comparators meet, so they were taken out and the model keeps its static comparators. The model bench still prints both figures, and the small-step row model_small_steps stands in signoff/pending with the figures of the model as it is. The next step is the amplifier's first 20 ns after a small edge and the loop's damping at the ff corners, both outside the comparators.
+
+The comparator nodes came back once the model's loop was taken from the corner. With the second stage, both mirrors, the pair's channel charge and the inputs' capacitance in place, the same nodes settle the 2 V step within 9.82% at every corner (doc/failures/model-loop-from-the-corner.md).
