@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 # Tests of the model bench's own measurements: the line through two boost points, the worse
-# settling error, the deck runner's checks, and the sweep's table.
+# settling error, the deck runner's checks, the stage's elements, the diodes' law, the loop's
+# error and the sweep's table.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set work [file join $root build tests model]
@@ -72,6 +73,55 @@ expect simulate_known {dict get [simulate known $deck level] level} 2.5 1e-9
 set broken "v1 a 0 2.5\n.control\necho init \$num_threads \$ngbehavior\ntran 1n 10n\nmeas tran crossing when v(a)=9\nlet level = crossing\nprint level\n.endc\n.end"
 expect_failure simulate_failed_measure {simulate broken $broken level}
 expect_failure simulate_missing_figure {simulate missing $deck other}
+
+# A long figure name, which ngspice prints with no space before its equals sign
+set deck "v1 a 0 2.5\n.control\necho init \$num_threads \$ngbehavior\nop\nlet transfer_real_100meg = v(a)\nprint transfer_real_100meg\n.endc\n.end"
+expect simulate_long_name {dict get [simulate long $deck transfer_real_100meg] transfer_real_100meg} 2.5 1e-9
+
+# The stage deck's admittances made from known elements: gm2 2 mS, Rz 6 kOhm, Cc 5 pF,
+# Cgo 0.2 pF, the gate 0.5 pF and 0.3 uS, out 1 pF and 10 uS, the mirror 70 uS and 1.5 pF,
+# the channel charge 0.4 pF, the detector's diode 45 uS and 1.3 pF.
+proc admittances {elements} {
+  dict with elements {}
+  set values [dict create]
+  foreach frequency {1k 10meg 100meg 1g} hertz {1e3 1e7 1e8 1e9} {
+    set w [expr {2 * acos(-1) * $hertz}]
+    # jw Cc / (1 + jw Rz Cc), then jw Cgo beside it
+    set x [expr {$w * $rz * $cc}]
+    set branch_real [expr {$w * $cc * $x / (1 + $x * $x)}]
+    set branch_imag [expr {$w * $cc / (1 + $x * $x) + $w * $gate_out}]
+    foreach {name real imag} [list \
+      gate [expr {$gate_conductance + $branch_real}] [expr {$w * $gate_capacitance + $branch_imag}] \
+      transfer [expr {$branch_real - $gm2}] $branch_imag \
+      out [expr {$out_conductance + $branch_real}] [expr {$w * $out_capacitance + $branch_imag}] \
+      mirror $mirror_conductance [expr {$w * $mirror_capacitance}] \
+      feed [expr {-$mirror_conductance}] [expr {$w * $channel_feed}] \
+      detector $detector_mirror_conductance [expr {$w * $detector_mirror_capacitance}]] {
+      dict set values ${name}_real_$frequency $real
+      dict set values ${name}_imag_$frequency $imag
+    }
+  }
+  return $values
+}
+set elements {gm2 2e-3 rz 6e3 cc 5e-12 gate_out 0.2e-12 gate_capacitance 0.5e-12 gate_conductance 0.3e-6
+  out_capacitance 1e-12 out_conductance 10e-6 mirror_conductance 70e-6 mirror_capacitance 1.5e-12
+  channel_feed 0.4e-12 detector_mirror_conductance 45e-6 detector_mirror_capacitance 1.3e-12}
+set names {gm2 rz cc gate_out gate_capacitance out_capacitance mirror_capacitance channel_feed detector_mirror_capacitance}
+set known [admittances $elements]
+expect stage_elements_known {set e [stage_elements $known]; lmap name $names {expr {[dict get $e $name] / [dict get $elements $name]}}} [lrepeat [llength $names] 1] 0.01
+expect_failure stage_elements_no_gain {stage_elements [dict set known transfer_real_1k 1e-3]}
+expect_failure stage_elements_missing {stage_elements [dict remove $known out_imag_100meg]}
+
+# a square-law diode of threshold 0.8 V and beta 100 uA/V2, through its points in both orders
+expect diode_law_known {diode_law 1e-6 [expr {0.8 + sqrt(2e-6 / 100e-6)}] 4e-6 [expr {0.8 + sqrt(8e-6 / 100e-6)}]} {0.8 100e-6} 1e-9
+expect diode_law_swapped {diode_law 4e-6 [expr {0.8 + sqrt(8e-6 / 100e-6)}] 1e-6 [expr {0.8 + sqrt(2e-6 / 100e-6)}]} {0.8 100e-6} 1e-9
+expect_failure diode_law_falling {diode_law 1e-6 1.0 4e-6 0.9}
+
+# The loop against the transistors': the worse load on frequency and on margin, each way round.
+set transistor_loop {ugf_full_mhz 2.0 pm_full_deg 60 ugf_pin_mhz 2.5 pm_pin_deg 80}
+expect loop_error_full_worse {set e [loop_error {ugf_full_mhz 2.2 pm_full_deg 64 ugf_pin_mhz 2.5 pm_pin_deg 79} $transistor_loop]; list [dict get $e frequency_pct] [dict get $e margin_deg]} {10 4} 1e-9
+expect loop_error_pin_worse {set e [loop_error {ugf_full_mhz 2.0 pm_full_deg 59 ugf_pin_mhz 2.25 pm_pin_deg 75} $transistor_loop]; list [dict get $e frequency_pct] [dict get $e margin_deg]} {10 5} 1e-9
+expect_failure loop_error_missing {loop_error {ugf_full_mhz 2.0 pm_full_deg 60} $transistor_loop}
 
 # The sweep's table: unequal worst steps in both orders of the corners, and a missing corner.
 proc write_tables {folder tables} {
