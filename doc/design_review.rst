@@ -133,8 +133,8 @@ The drawn buffer was read as a design review, with the extracted leaves, the fla
      - doc/crossings.md.
    * - D4
      - The model was 9 to 52% off on steps of 80 and 250 mV, because its boost turned on at once.
-     - The comparator outputs were made nodes with capacitances from a turn-on deck, in three recorded attempts. None brought the small steps within 15%, and the nodes broke the 2 V row at the ff corners, so they were taken out (doc/failures/model-comparator-nodes.md).
-     - model_small_steps, printed by the model bench at every corner and open in signoff/pending.
+     - The comparator outputs were made nodes with capacitances from a turn-on deck, in three recorded attempts, which broke the 2 V row at the ff corners and were taken out (doc/failures/model-comparator-nodes.md). Once the model's loop came from the corner (F3) the nodes came back, with each diode's square law from the dead-zone sweep and each node's capacitance from an AC deck.
+     - model_small_steps, printed by the model bench at every corner: 9.7 to 38.1%, open in signoff/pending (model run, F3).
    * - D5
      - No mismatch sample ran on the flat extraction.
      - The whole configuration settles 10 samples at ss_hot and ff_hot.
@@ -159,4 +159,22 @@ Review of the plan beyond the specification
      - A tail boost (copies of the comparators' excess into the amplifier's tail) makes the integrator faster while the output stage is short of current, so the second-stage gate is driven to vss and the overshoot stays.
      - Not built. The rise is cured at the detector well instead (D2).
      - Overshoot rows and the settle bench's gate excursion at every corner, leaves and whole.
+
+Review of the five-corner buffer
+--------------------------------
+
+Of this review's findings, the model's is covered here. Figures named model run come from ``signoff sim signoff/arnica_slew.toml model`` at the five corners, 2026-12-23, the model against the extracted leaves.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 30 32
+
+   * - ID
+     - Failing case
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - F3
+     - The model's second-stage gate had no capacitance of its own, and gm2, Rz and Cc were design values at every corner, so the non-dominant pole, the zero and the loop's damping did not follow the corner, and model_settling stood at 15.27% at ff_cold.
+     - A stage deck on the extracted amplifier drives or holds its internal nodes through 1 F and gives gm2, Rz, Cc, the gate's capacitance to vss and to out, out's own capacitance, the first stage's mirror and the pair's channel charge at the corner. An input deck gives the inputs' capacitance, and the detector's fb-side diode and both comparator outputs are nodes (doc/failures/model-loop-from-the-corner.md). The model bench runs the loop bench's own body on the model beside the transistors.
+     - model_loop_frequency and model_loop_margin, model run: unity-gain frequency within 2.03% and margin within 1.38 degrees at every corner and load. model_settling: 2.86 to 9.82%, worst at ff_cold.
 
