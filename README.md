@@ -35,28 +35,28 @@ The four leaf cells are xschem schematics in cells/. The top level, `arnica_slew
 
 ## Results
 
-The table below and the datasheet's result tables are still those of the four-corner runs with the detector pair's well on its tail. The runs of the current design at five corners, with that well on vdd, are summarised in doc/design_review.rst (D1 to D6) and doc/failures/detector-tail-well.md, and the rows they miss stand in signoff/pending (model_settling at ff_cold, 15.27%, and model_small_steps).
-
-doc/datasheet.md gives every figure with its view and its run, the curves, the model's parameters and sweep, the planted faults, and what was run and what was not. The main figures, all from runs of 2026-12-23:
+doc/datasheet.md gives every figure with its view and its run, the curves, the model's parameters and sweep, the planted faults, and what was run and what was not. The main figures, all from runs of 2026-12-23 at the five locked corners (tt, ss_cold, ss_hot, ff_cold, ff_hot):
 
 | Specification row | Limit | View, run | Typical (tt) | Worst | Where |
 |---|---|---|---|---|---|
-| Settling of a 0.5 to 2.5 V rising step, 5 mV | at most 1.5 us | extracted leaves, release | 0.758 us | 0.915 us | ss_hot |
-| Settling of the falling step, 5 mV | at most 1.5 us | extracted leaves, release | 0.697 us | 0.870 us | ss_hot |
-| Output error, mean plus and minus 3 sigma, 30 samples | within 8 mV | extracted leaves, release | -3.96 to +1.75 mV | -3.96 mV | vin = 0.5 V |
-| Boost current at rest, 20 samples at each input | at most 10 uA | extracted leaves, release | | 0.018 uA | ss_hot |
-| Phase margin, full load | at least 50 deg | extracted leaves, release | 64.4 deg | 62.0 deg | ff_cold |
-| Phase margin, 10 pF alone | at least 50 deg | extracted leaves, release | 83.2 deg | 78.7 deg | ff_cold |
-| Supply charge of a rising step above quiescent | at most 330 pC | extracted leaves, release | 138 pC | 148 pC | ss_hot |
-| Quiescent supply current, reference included | at most 500 uA, at tt | extracted leaves, release | 259 to 266 uA | 266 uA | vin = 0.5 V |
-| Model against transistors on settling time | at most 15% | model and extracted leaves, model run | 3.5% | 11.5% | ff_cold |
-| Dead zone over 2*deltaI/gm | 0.8 to 1.2 | extracted leaves, release | 1.004 to 1.007 | 1.008 | ss_cold |
-| Track staircase, error 1.5 us after each edge | at most 5 mV | extracted leaves, release | 1.46 mV | 1.82 mV | ss_hot |
-| Start-up from the enable pin | at most 5 us | extracted leaves, release | 2.89 us | 3.13 us | ss_cold |
+| Settling of a 0.5 to 2.5 V rising step, 5 mV | at most 1.5 us | extracted leaves, leaves | 0.817 us | 0.991 us | ss_hot |
+| Settling of the falling step, 5 mV | at most 1.5 us | extracted leaves, leaves | 0.693 us | 0.864 us | ss_hot |
+| Output error, mean plus and minus 3 sigma, 30 samples | within 8 mV | extracted leaves, leaves | -3.96 to +1.75 mV | -3.96 mV | vin = 0.5 V |
+| Boost current at rest, 20 samples at each input | at most 10 uA | extracted leaves, leaves | | 0.055 uA | ff_hot |
+| Phase margin, full load | at least 50 deg | extracted leaves, leaves | 65.2 deg | 57.0 deg | ff_hot |
+| Phase margin, 10 pF alone | at least 50 deg | extracted leaves, leaves | 84.6 deg | 77.4 deg | ff_hot |
+| Supply charge of a rising step above quiescent | at most 330 pC | extracted leaves, leaves | 152 pC | 168 pC | ss_hot |
+| Quiescent supply current, reference included | at most 500 uA, at tt | extracted leaves, leaves | 259 to 266 uA | 266 uA | vin = 0.5 V |
+| Model against transistors on settling time | at most 15% | model and extracted leaves, model run | 5.68% | 9.82% | ff_cold |
+| Dead zone over 2*deltaI/gm | 0.8 to 1.2 | extracted leaves, leaves | 1.003 to 1.007 | 0.994, 1.008 | ff_hot, ss_cold |
+| Track staircase, error 1.5 us after each edge | at most 5 mV | extracted leaves, leaves | 1.46 mV | 2.13 mV | ff_hot |
+| Start-up from the enable pin | at most 5 us | extracted leaves, leaves | 2.29 us | 2.53 us | ss_hot |
 
-The release run is `signoff run --release signoff/arnica_slew.toml`, and the model run `signoff sim signoff/arnica_slew.toml model` at the four corners after the model's last change. The flat extraction of the whole buffer (`signoff run --release signoff/arnica_slew_drawn.toml`) agrees with it within 0.01 us on settling and 0.1 degree on the margins. Every row is met, and so are both settling stretch rows and the 5 mV error stretch row. The project's own stretch goal of 5% for the model is met at tt, ss_cold and ss_hot and missed at ff_cold (11.5%). Two planted circuit faults, one of them aimed at two rows, and one layout fault are caught (the datasheet lists them).
+The leaves run is `signoff sim signoff/arnica_slew.toml` with every transistor bench, the whole run the same on the flat extraction of the drawn buffer (signoff/arnica_slew_drawn.toml), which agrees with the leaves within 0.01 us on settling and 0.1 degree on the margins, and the model run `signoff sim signoff/arnica_slew.toml model`. Every row of the specification is met, and so are both settling stretch rows and the 5 mV error stretch row. Neither step overshoots by more than 6.6 mV. The model's loop follows the transistors' within 2.1% on unity-gain frequency and 1.4 degrees on margin at every corner and load, and its stretch goal of 5% on settling is met at ss_cold, ss_hot and ff_hot. Two planted circuit faults, one of them aimed at two rows, and one layout fault are caught (the datasheet lists them).
 
-What was not run: no electromigration, antenna or noise check, no mismatch on the flat extraction of the whole buffer, and no resistance extraction. The model was compared with the transistors on the 2 V step at every corner and on three sweep steps per corner, where it is 9 to 52% off on steps of 80 and 250 mV.
+Two items stand open in signoff/pending. The model settles two small steps up to 38% off the transistors (a 250 mV fall at ff_cold, where the transistors undershoot just past the 5 mV band and the model does not), and the second-stage gate dips below the stage's off level for the first 80 ns of the rising step at every corner.
+
+What was not run: no electromigration, antenna, noise or supply-rejection check, and no resistance extraction. The model was compared with the transistors on the 2 V step, two small steps and the loop at every corner, and the sweep's other steps are the model's alone.
 
 ## Use
 
@@ -65,7 +65,7 @@ Two commands do all the set-up on a fresh machine of this kind. The first instal
     make sim
     make test
 
-The project needs `signoff`, the sign-off command installed on the machine, together with xschem, ngspice, Magic, OpenVAF and the sky130A kit under PDK_ROOT; tools/install.sh installs the Debian packages it uses (ImageMagick, gnuplot-nox, a virtual display). `make signoff` runs `signoff run --release` on each configuration in signoff/, which runs every bench at every corner, checks DRC and LVS of every drawn cell, reruns the rows that each planted fault aims at, and holds each figure to its limit. Only a run whose last line is SIGNOFF PASS is signed off.
+The project needs `signoff`, the sign-off command installed on the machine, together with xschem, ngspice, Magic, OpenVAF and the sky130A kit under PDK_ROOT; tools/install.sh installs the Debian packages it uses (ImageMagick, gnuplot-nox, a virtual display). `make signoff` runs `signoff run` on each configuration in signoff/, with `--release` once signoff/pending lists no row. It runs every bench at every corner, checks DRC and LVS of every drawn cell, reruns the rows that each planted fault aims at, and holds each figure to its limit. Only a run whose last line is SIGNOFF PASS is signed off. While rows stand in signoff/pending, the models configuration ends in SIGNOFF OPEN, which is not a sign-off.
 
 | Target | What it makes |
 |---|---|
@@ -73,11 +73,11 @@ The project needs `signoff`, the sign-off command installed on the machine, toge
 | `make model` | build/model/arnica_slew.osdi, compiled by OpenVAF from model/arnica_slew.va |
 | `make picture` | doc/layout.png, Magic on a virtual display, converted by ImageMagick |
 | `make plots` | the datasheet's curves and the four schematic pictures in doc/plots/ (signoff/plots/arnica_slew_plots.toml, gnuplot driven by tools/plots.tcl) |
-| `make sweep` | runs/model_sweep.csv: every step between the nine taps on the model at the four corners, with three steps per corner on the transistors beside it |
+| `make sweep` | runs/model_sweep.csv: every step between the nine taps on the model at the five corners, with three steps per corner on the transistors beside it |
 | `make wire-loads` | the wiring between cells for spice/arnica_slew.spice |
 | `make crossings` | the corner crossings of doc/crossings.md |
 
-CI (.ci/run) installs what it uses, builds the netlists, layouts and model from source, runs `signoff run --release` on each configuration in signoff/, prints the open items and runs `make test`.
+CI (.ci/run) installs what it uses, builds the netlists, layouts and model from source, runs `signoff run` on each configuration in signoff/ (with `--release` once signoff/pending lists no row), prints the open items and runs `make test`.
 
 ## Layout of the repository
 

@@ -68,76 +68,94 @@ Every figure below was simulated at the five locked corners:
 
 ## Results
 
-Each figure names its view and its run. All runs were made on 2026-12-23.
+Each figure names its view and its run. All runs were made on 2026-12-23 on the current design, with the detector pair's well on vdd.
 
 | Run | Command | View |
 |---|---|---|
-| release | `signoff run --release signoff/arnica_slew.toml` | the four leaves extracted from their layouts, joined by spice/arnica_slew.spice with the wiring between cells from the top extraction |
-| model run | `signoff sim signoff/arnica_slew.toml model --corner tt,ss_cold,ss_hot,ff_cold` | the Verilog-A model and the extracted leaves, after the model's last change |
-| whole | `signoff run --release signoff/arnica_slew_drawn.toml` | the flat extraction of the drawn buffer, top-level wiring included |
-| sweep | `make sweep` | the model, with three steps per corner on the extracted leaves |
+| leaves | `signoff sim signoff/arnica_slew.toml settle offset rest loop charge quiescent deadzone track startup track_pin -j 3` | the four leaves extracted from their layouts, joined by spice/arnica_slew.spice with the wiring between cells from the top extraction |
+| whole | `signoff sim signoff/arnica_slew_drawn.toml settle loop charge quiescent -j 6` | the flat extraction of the drawn buffer, top-level wiring included |
+| model run | `signoff sim signoff/arnica_slew.toml model -j 5` | the Verilog-A model and the extracted leaves |
+| sweep | `make sweep` | the model, with three steps per corner, up and back, on the extracted leaves |
 | plots | `make plots` | the extracted leaves and the model, for the curves |
 
-Rows of the specification. Typical is tt; worst is the worst corner, named. Mismatch rows use the kit's mismatch models with fixed seeds.
+The leaves and whole runs run the same rows and benches as CI's `signoff run` of those two configurations. Rows of the specification follow. Typical is tt and worst is the worst corner, named. Mismatch rows use the kit's mismatch models with fixed seeds.
 
 | Row | Limit | View, run | Typical | Worst | Where |
 |---|---|---|---|---|---|
-| Settling of the 0.5 to 2.5 V step, 5 mV | at most 1.5 us (stretch 1.0) | extracted leaves, release | 0.758 us | 0.915 us | ss_hot |
-| | | whole buffer, whole | 0.76 us | 0.92 us | ss_hot |
-| Settling of the 2.5 to 0.5 V step, 5 mV | at most 1.5 us (stretch 1.0) | extracted leaves, release | 0.697 us | 0.870 us | ss_hot |
-| | | whole buffer, whole | 0.70 us | 0.87 us | ss_hot |
-| Output error, mean plus and minus 3 sigma, 30 samples at 0.5, 1.5, 2.5 V | within 8 mV (stretch 5) | extracted leaves, release | -3.96 to +1.75 mV | -3.96 mV | tt, vin = 0.5 V |
-| Boost current at rest, 20 samples at each input | at most 10 uA | extracted leaves, release | | 0.018 uA | ss_hot, vin = 2.5 V |
-| Phase margin, full load | at least 50 deg | extracted leaves, release | 64.4 deg | 62.0 deg | ff_cold |
-| | | whole buffer, whole | 64.4 deg | 61.9 deg | ff_cold |
-| Phase margin, 10 pF alone | at least 50 deg | extracted leaves, release | 83.2 deg | 78.7 deg | ff_cold |
-| | | whole buffer, whole | 83.1 deg | 78.6 deg | ff_cold |
-| Supply charge of a rising step above quiescent | at most 330 pC | extracted leaves, release | 138 pC | 148 pC | ss_hot |
-| Quiescent supply current, reference included | at most 500 uA at tt | extracted leaves, release | 259 to 266 uA | 266 uA | vin = 0.5 V |
-| Model against transistors on settling time | at most 15% (project's stretch 5%) | model and extracted leaves, model run | 3.5% | 11.5% | ff_cold |
-| Dead zone over 2*deltaI/gm, both sides at 0.5, 1.5, 2.5 V | 0.8 to 1.2 | extracted leaves, release | 1.004 to 1.007 | 1.008 | ss_cold |
-| Track staircase, error 1.5 us after each edge | at most 5 mV | extracted leaves, release | 1.46 mV | 1.82 mV | ss_hot |
-| Start-up from the enable pin | at most 5 us | extracted leaves, release | 2.89 us | 3.13 us | ss_cold |
+| Settling of the 0.5 to 2.5 V step, 5 mV | at most 1.5 us (stretch 1.0) | extracted leaves, leaves | 0.817 us | 0.991 us | ss_hot |
+| | | whole buffer, whole | 0.818 us | 0.991 us | ss_hot |
+| Settling of the 2.5 to 0.5 V step, 5 mV | at most 1.5 us (stretch 1.0) | extracted leaves, leaves | 0.693 us | 0.864 us | ss_hot |
+| | | whole buffer, whole | 0.692 us | 0.863 us | ss_hot |
+| Output error, mean plus and minus 3 sigma, 30 samples at 0.5, 1.5, 2.5 V | within 8 mV (stretch 5) | extracted leaves, leaves | -3.96 to +1.75 mV | -3.96 mV | tt, vin = 0.5 V |
+| Boost current at rest, 20 samples at each input | at most 10 uA | extracted leaves, leaves | | 0.055 uA | ff_hot, vin = 2.5 V |
+| Phase margin, full load | at least 50 deg | extracted leaves, leaves | 65.2 deg | 57.0 deg | ff_hot |
+| | | whole buffer, whole | 65.2 deg | 57.0 deg | ff_hot |
+| Phase margin, 10 pF alone | at least 50 deg | extracted leaves, leaves | 84.6 deg | 77.4 deg | ff_hot |
+| | | whole buffer, whole | 84.5 deg | 77.3 deg | ff_hot |
+| Supply charge of a rising step above quiescent | at most 330 pC | extracted leaves, leaves | 152 pC | 168 pC | ss_hot |
+| | | whole buffer, whole | 152 pC | 168 pC | ss_hot |
+| Quiescent supply current, reference included | at most 500 uA at tt | extracted leaves and whole buffer | 259 to 266 uA | 266 uA | vin = 0.5 V |
+| Model against transistors on settling time | at most 15% (project's stretch 5%) | model and extracted leaves, model run | 5.68% | 9.82% | ff_cold |
+| Dead zone over 2*deltaI/gm, both sides at 0.5, 1.5, 2.5 V | 0.8 to 1.2 | extracted leaves, leaves | 1.003 to 1.007 | 0.994 and 1.008 | ff_hot, ss_cold |
+| Track staircase, error 1.5 us after each edge | at most 5 mV | extracted leaves, leaves | 1.46 mV | 2.13 mV | ff_hot |
+| Start-up from the enable pin | at most 5 us | extracted leaves, leaves | 2.29 us | 2.53 us | ss_hot |
 
-The project's own rows, from the release run on the extracted leaves except where named:
+Both stretch settling rows hold at every corner. The aim of 0.7 us is met at ff_cold alone, on both edges, and on the fall at tt and ff_hot.
+
+The project's own rows, on the extracted leaves (leaves run) except where named:
 
 | Row | Bound | Typical | Worst | Where |
 |---|---|---|---|---|
-| Track staircase into 10 pF alone | at most 5 mV | 1.46 mV | 1.79 mV | ss_hot |
-| Output error at ss_cold, ss_hot and ff_cold, 30 samples | within 8 mV | | -4.26 mV | ss_hot, vin = 0.5 V |
-| Dead-zone clearance of the rest point, pull-up side, mean minus 3 sigma, 30 samples | at least 0 mV | | 29.8 mV | ff_cold, vin = 0.5 V |
-| Dead-zone clearance of the rest point, pull-down side, the same | at least 0 mV | | 39.0 mV | ff_cold, vin = 2.5 V |
-| Settling over 10 mismatch samples, rise | at most 1.5 us | | 0.96 us | ss_hot |
-| Settling over 10 mismatch samples, fall | at most 1.5 us | | 0.89 us | ss_hot |
-| Model against transistors, stretch (model run) | at most 5% | 3.5% | 11.5% | ff_cold (missed there alone) |
+| Track staircase into 10 pF alone | at most 5 mV | 1.46 mV | 2.13 mV | ff_hot |
+| Output error at ss_cold, ss_hot, ff_cold and ff_hot, 30 samples | within 8 mV | | -4.58 mV | ff_hot, vin = 0.5 V |
+| Dead-zone clearance of the rest point, pull-up side, mean minus 3 sigma, 30 samples, five corners | at least 0 mV | | 34.2 mV | ff_cold, vin = 0.5 V |
+| Dead-zone clearance of the rest point, pull-down side, the same | at least 0 mV | | 38.6 mV | ff_cold, vin = 2.5 V |
+| Boost current at rest without mismatch, five corners and three inputs | at most 10 uA | 0.0014 uA | 0.051 uA | ff_hot, vin = 2.5 V |
+| Overshoot of the rising step | at most 20 mV | 1.97 mV | 6.55 mV (whole: 6.57 mV) | ff_hot |
+| Overshoot of the falling step | at most 20 mV | 1.91 mV | 1.91 mV | tt |
+| Settling over 10 mismatch samples at ss_hot and ff_hot, rise | at most 1.5 us | | 1.020 us (whole: 0.993 us) | ss_hot |
+| Settling over 10 mismatch samples at ss_hot and ff_hot, fall | at most 1.5 us | | 0.881 us (whole: 0.881 us) | ss_hot |
+| Model's unity-gain frequency against the transistors', both loads (model run) | within 5% | 1.59% | 2.03% | ff_cold |
+| Model's phase margin against the transistors', both loads (model run) | within 3 deg | 1.00 deg | 1.38 deg | ff_hot |
+| Model against transistors on settling, stretch (model run) | at most 5% | 5.68% | 9.82% | ff_cold; met at ss_cold, ss_hot and ff_hot |
+| Model against transistors on two small steps up and back (model run) | at most 15% | 16.6% | 38.1% | ff_cold; open in signoff/pending |
 
-Every drawn cell passes DRC and LVS in its own configuration and holds one row of its own (doc/layout.md gives the bounds). In the runs of those configurations of 2026-12-23 on the extracted cells, the vbp replica carries 10.8 to 11.4 uA, the amplifier's open-loop crossing with the full load is 1.24 to 1.91 MHz, the detector alone has a dead-zone ratio of 1.001 to 1.008, and the boost's mirror ratio is 51.8 to 58.9 (pull-up) and 47.1 to 53.4 (pull-down).
+One ss_hot mismatch sample settles the rise on the leaves in 1.020 us, past the 1.0 us stretch, which is no row under mismatch. In one ff_hot sample of the same run the rise peaks about 33 mV above its final level. No row judges overshoot under mismatch, and that sample was not looked at further.
 
-The settle bench also prints what the buffer does to its source and its boost supplies. On the flat extraction of the whole buffer (whole run), inp leaves its 5 kOhm source by 54 to 70 mV on the rise and by 199 to 279 mV on the fall over the four corners, largest at ss_cold on the fall. The pull-up boost peaks at 0.97 mA (ss_hot) to 1.38 mA (ff_cold), 1.13 mA at tt, for about 40 ns on the rise, and the pull-down at 0.47 to 0.54 mA on the fall.
+The figures at each corner, on the extracted leaves (leaves run):
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Rise, settled to 5 mV | 0.817 us | 0.897 us | 0.991 us | 0.649 us | 0.760 us |
+| Fall, settled to 5 mV | 0.693 us | 0.778 us | 0.864 us | 0.531 us | 0.650 us |
+| Overshoot, rise / fall | 1.97 / 1.91 mV | 0.42 / 0.30 mV | 1.64 / 1.48 mV | 1.88 / 1.74 mV | 6.55 / 1.86 mV |
+| Phase margin, full load / 10 pF alone | 65.2 / 84.6 deg | 74.1 / 92.3 deg | 67.9 / 88.3 deg | 63.0 / 80.4 deg | 57.0 / 77.4 deg |
+| Step charge | 152 pC | 163 pC | 168 pC | 140 pC | 139 pC |
+| Second-stage gate at rest | 0.900 V | 1.000 V | 0.874 V | 0.935 V | 0.804 V |
+| Its lowest on the rise, and its highest on the fall | 0.502 / 1.178 V | 0.551 / 1.286 V | 0.507 / 1.180 V | 0.502 / 1.180 V | 0.458 / 1.066 V |
+| Second stage's off level, 1% of rest current | 0.620 V | 0.783 V | 0.549 V | 0.707 V | 0.480 V |
+| Start-up | 2.29 us | 2.43 us | 2.53 us | 1.94 us | 2.27 us |
+
+The off level is the gate voltage at which M5 as drawn, alone with its drain at vdd, carries 1% of its 168 uA rest current (`signoff sim signoff/plots/arnica_slew_plots.toml second_stage`, the kit's device model at each corner, 2026-12-23). On the rise the gate falls below it at every corner, for the first 80 ns or so while the pull-up comparator swings the boost gate, and that stands open in signoff/pending. On the fall it rises by 244 to 306 mV and the stage stays on.
+
+Every drawn cell passes DRC and LVS in its own configuration and holds one row of its own (doc/layout.md gives the bounds).
+
+The settle bench also prints what the buffer does to its source and its boost supplies. On the flat extraction of the whole buffer (whole run), inp leaves its 5 kOhm source by 20 to 30 mV on the rise and by 202 to 223 mV on the fall over the five corners, largest at ff_cold. The pull-up boost peaks at 0.43 mA (ss_hot) to 0.51 mA (ff_cold) on the rise, and the pull-down at 0.47 to 0.54 mA on the fall.
 
 ## Planted faults
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| fault_skew_copied | M12 sized like M10 in the schematic and the layout | boost_at_rest: the pull-down boost conducts at rest |
+| fault_skew_copied | M12 sized like M10 in the schematic and the layout | boost_at_rest_nominal: the pull-down boost conducts at rest |
 | fault_unit_miswired | one M10 unit of the skewed row wired to pull_down in the layout | the detector's LVS, on the device sizes |
-| fault_cc_half_open | two of Cc's four MIM units with their top plates on out, in the schematic and the layout | phase_margin_full: 42.5 deg at tt, 44.8 at ss_hot, 40.5 at ff_cold (50.5 at ss_cold) against 64.4, 67.2, 62.0 and 73.1 without it |
-| fault_cc_half_open_model | the same slip | model_settling: 32.8% at tt, 33.3% at ss_hot, 27.7% at ff_cold (1.7% at ss_cold) |
+| fault_cc_half_open | two of Cc's four MIM units with their top plates on out, in the schematic and the layout | phase_margin_full: 43.6, 51.9, 45.8, 41.9 and 36.3 deg at tt, ss_cold, ss_hot, ff_cold and ff_hot, against 65.2, 74.1, 67.9, 63.0 and 57.0 without it |
+| fault_cc_half_open_model | the same slip | model_settling: 28.5% at ss_cold and 27.1% at ss_hot (3.8, 9.6 and 14.3% at tt, ff_cold and ff_hot) |
 
-Floating top plates leave nodes that only capacitors touch, at which ngspice finds no operating point, so the Cc fault shorts the two units out instead. Its margins come from `signoff sim signoff/arnica_slew.toml loop` on a patched copy, on the extracted layout. The half Cc moves the model's figures as the block decks take them:
-
-| Corner | Gain-bandwidth without, with | Linear slew without, with |
-|---|---|---|
-| tt | 1.81, 3.56 MHz | 4.76, 8.45 V/us |
-| ss_cold | 1.83, 3.62 MHz | 4.27, 7.85 V/us |
-| ss_hot | 1.45, 2.86 MHz | 4.15, 7.48 V/us |
-| ff_cold | 2.40, 4.70 MHz | 5.57, 9.78 V/us |
-
-The figures with the fault, and its model_settling figures, come from the model bench run by `signoff sim` on a copy with the fault's patch applied and its build run, after the model's last change. The release run caught all three fault entries, the model one with the model's previous version.
+Floating top plates leave nodes that only capacitors touch, at which ngspice finds no operating point, so the Cc fault shorts the two units out instead. Its figures come from `signoff sim signoff/arnica_slew.toml model loop` on a copy with the fault's patch applied and its build run, on the extracted layout, 2026-12-23. The model reads Cc at the corner, so the half Cc moves the model's own figures: Cc falls from 4.7 to 5.9 pF to 2.3 to 2.9 pF, the gain-bandwidth from 1.45 to 2.40 MHz to 2.86 to 4.70 MHz and the linear slew from 4.1 to 5.6 V/us to 7.5 to 9.8 V/us. The transistors then ring with 36 to 52 degrees of margin, which the model's fitted slew drags do not follow at the slow corners.
 
 ## Curves
 
-The rising and falling 2 V steps at the five corners, on the extracted leaves, with the currents of the two boost supplies. The pull-up boost turns on about 80 ns after the rising edge, while its comparator swings the boost gate, and then carries 0.3 to 0.45 mA while out moves.
+The rising and falling 2 V steps at the five corners, on the extracted leaves, with the currents of the two boost supplies. The pull-up boost turns on about 70 ns after the rising edge, while its comparator swings the boost gate, and then carries 0.35 to 0.45 mA while out moves.
 
 ![Rising step](plots/settle_rise.png)
 
@@ -147,72 +165,86 @@ Loop gain and phase with the loop broken at fb, for the full load and for 10 pF 
 
 ![Loop gain](plots/loop.png)
 
-The boost current against inp minus fb with the loop open, at the three common modes of the tap range. The flat middle is the dead zone. Its edges here come from a slow ramp and read within 0.52 mV of a DC sweep at tt.
+The boost current against inp minus fb with the loop open, at the three common modes of the tap range. The flat middle is the dead zone.
 
 ![Dead zone](plots/dead_zone.png)
 
-The Verilog-A model over the extracted transistors on the 2 V step at tt:
+The Verilog-A model over the extracted transistors on the 2 V step, and its loop over theirs, at tt:
 
 ![Model over transistors](plots/model.png)
 
-These pictures come from `make plots` of 2026-12-23 (signoff/plots/arnica_slew_plots.toml, extracted leaves), and the layout from `make picture`.
+![Model's loop over the transistors'](plots/model_loop.png)
+
+These pictures come from `make plots` of 2026-12-23 (signoff/plots/arnica_slew_plots.toml, extracted leaves and the model), and the layout from `make picture`.
 
 ## The Verilog-A model
 
-model/arnica_slew.va has the ports of the buffer, so the same decks and the same load drive it. OpenVAF compiles it in the build (`make model`), and it has no events. It holds:
+model/arnica_slew.va has the ports of the buffer, so the same decks and the same load drive it. OpenVAF compiles it in the build (`make model`), and it has no events. Each line is one element of the circuit:
 
-- the amplifier pair's common source as a node, fed by the tail, loaded by its well and by both gates, with the pair conducting above the lower input by a square law and the difference steering its current;
-- the Miller integrator: Cc in series with Rz from the second-stage gate to out;
-- the second stage, whose gate is a state that the first stage can drive off, against the class-A pull-up I2;
-- the detector pair, built the same way, and its two comparators: the pull-up one sinks the fb side's current against I_det/2 + deltaI, the pull-down one sources I_det/2 - deltaI against it, and K times each excess, through a softplus, is the boost current, which saturates at K (I_det/2 - deltaI) by itself;
+- the amplifier pair's common source as a node, fed by the tail, loaded by its well and by both gates; each side conducts by a square law in its own source-gate voltage, and its drain also takes a share of its channel's charge;
+- the first stage's mirror diode as a node with its conductance and capacitance, through which the fb side reaches the second-stage gate;
+- the second-stage gate with its capacitance to vss and to out, Cc in series with Rz to out, and the second stage, whose gate can drive it off against the class-A pull-up I2 and whose slope at rest is gm2;
+- out's own capacitance and conductance, and the inputs' capacitance beyond what the pair nodes give;
+- the detector pair, with its fb-side diode as a node that both comparators mirror; the pull-up comparator sinks that current from pull_up_n against I_det/2 + deltaI, the pull-down one the reverse at pull_down, and each output node charges until its diode takes the excess, with K times the diode current in the boost device;
 - the quiescent current, drawn from vdd.
 
-The model bench (benches/model/model.tcl) characterises the model at each corner from block decks of the extracted leaves, then settles the 2 V step on the model and on the extracted leaves and prints the worse relative error. The block decks give the gain-bandwidth and both linear slews of the amplifier, the share of an input edge that its common source follows, the class-A limit, the boost current against the input difference at three common modes (dead-zone half-widths and slopes), the saturated boost current each way, the detector's tail current, the pull-up current that fb ramping at 3.75 V/us takes with inp moving alike and with inp held, and the quiescent current. The parameters that they gave, and the model's error, from the model run (`signoff sim signoff/arnica_slew.toml model --corner tt,ss_cold,ss_hot,ff_cold`, 2026-12-23):
+The model bench (benches/model/model.tcl) characterises the model at each corner from block decks of the extracted leaves. The amplifier decks give the gain-bandwidth and both linear slews, the share of an input edge that its common source follows, and the class-A limit. A stage deck drives or holds internal nodes of the extracted buffer through 1 F and reads gm2, Rz, Cc, the gate's capacitances, out's, the mirror, the pair's channel charge and the detector's fb-side diode. An input deck reads the inputs' capacitance on the transistors and on the model. The boost decks give the boost current against the input difference at three common modes (half-widths, slopes and each diode's square law), the saturated boost current each way, the detector's tail current, the pull-up current that fb ramping at 3.75 V/us takes, and an AC deck each comparator output's capacitance. The bench then settles the 2 V step and two small steps up and back, and runs the loop bench's own body, on the model and on the extracted leaves. From the model run:
 
-| Figure | tt | ss_cold | ss_hot | ff_cold |
-|---|---|---|---|---|
-| Gain-bandwidth, gm1/(2 pi Cc) | 1.81 MHz | 1.83 MHz | 1.45 MHz | 2.40 MHz |
-| Linear slew with the common source at rest | 4.76 V/us | 4.27 V/us | 4.15 V/us | 5.57 V/us |
-| Amplifier common source: well, and each gate to it | 0.97, 0.43 pF | 1.07, 0.42 pF | 0.81, 0.38 pF | 1.23, 0.50 pF |
-| Class-A pull-up I2 | 168 uA | 165 uA | 164 uA | 174 uA |
-| Detector tail I_det and pair gm | 23.1 uA, 84 uS | 23.1 uA, 94 uS | 22.0 uA, 74 uS | 24.9 uA, 101 uS |
-| K, pull-up and pull-down | 57.2, 52.1 | 55.8, 52.3 | 56.4, 52.3 | 58.1, 51.3 |
-| Detector common source: well, and each gate to it | 0.48, 1.06 pF | 0.49, 1.12 pF | 0.48, 1.02 pF | 0.50, 1.10 pF |
-| Dead-zone half-widths up / down at 0.5 V | 46.9 / 58.3 mV | 45.9 / 52.0 mV | 55.0 / 62.7 mV | 36.0 / 51.9 mV |
-| the same at 1.5 V | 51.1 / 54.3 mV | 50.5 / 48.0 mV | 59.0 / 58.6 mV | 40.6 / 47.8 mV |
-| the same at 2.5 V | 55.7 / 50.4 mV | 55.6 / 43.8 mV | 63.7 / 54.8 mV | 45.3 / 43.8 mV |
-| Quiescent current | 262 uA | 258 uA | 255 uA | 273 uA |
-| Rise, model / transistors | 0.731 / 0.758 us | 0.823 / 0.854 us | 0.902 / 0.915 us | 0.814 / 0.730 us |
-| Fall, model / transistors | 0.719 / 0.697 us | 0.758 / 0.778 us | 0.875 / 0.870 us | 0.565 / 0.532 us |
-| settle_error_pct (limit 15%, stretch 5%) | 3.5% | 3.7% | 1.5% | 11.5% |
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Gain-bandwidth, gm1/(2 pi (Cc + Cgo)) | 1.81 MHz | 1.83 MHz | 1.45 MHz | 2.40 MHz | 1.85 MHz |
+| Linear slew | 4.76 V/us | 4.27 V/us | 4.15 V/us | 5.57 V/us | 5.13 V/us |
+| Cc, Rz | 5.27 pF, 6.77 kOhm | 5.90 pF, 7.44 kOhm | 5.88 pF, 7.89 kOhm | 4.68 pF, 5.67 kOhm | 4.68 pF, 6.00 kOhm |
+| gm2 at rest, I2 | 2.34 mS, 168 uA | 2.87 mS, 165 uA | 1.95 mS, 164 uA | 3.01 mS, 174 uA | 1.98 mS, 165 uA |
+| Gate to vss, gate to out, out | 0.49, 0.20, 1.00 pF | 0.49, 0.20, 1.04 pF | 0.49, 0.20, 1.04 pF | 0.50, 0.21, 0.99 pF | 0.50, 0.20, 1.02 pF |
+| Mirror diode | 58 uS, 1.58 pF | 71 uS, 1.58 pF | 49 uS, 1.58 pF | 73 uS, 1.59 pF | 50 uS, 1.58 pF |
+| Pair's channel charge to a drain | 0.39 pF | 0.40 pF | 0.38 pF | 0.40 pF | 0.38 pF |
+| Inputs: inp to fb, inp to vss | 0.74, 0.41 pF | 0.74, 0.43 pF | 0.72, 0.42 pF | 0.77, 0.40 pF | 0.73, 0.42 pF |
+| Detector tail I_det and pair gm | 23.0 uA, 80 uS | 23.0 uA, 92 uS | 21.9 uA, 71 uS | 24.8 uA, 97 uS | 22.3 uA, 72 uS |
+| Detector's fb-side diode | 51 uS, 1.32 pF | 63 uS, 1.36 pF | 43 uS, 1.29 pF | 65 uS, 1.36 pF | 43 uS, 1.29 pF |
+| K, pull-up and pull-down | 57.2, 52.1 | 55.7, 52.3 | 56.5, 52.3 | 58.0, 51.3 | 57.3, 52.2 |
+| Comparator outputs, up and down | 0.68, 0.55 pF | 0.68, 0.55 pF | 0.67, 0.54 pF | 0.70, 0.56 pF | 0.67, 0.55 pF |
+| Their diodes' thresholds, up and down | 0.94, 0.63 V | 1.13, 0.78 V | 0.86, 0.56 V | 1.03, 0.71 V | 0.77, 0.49 V |
+| Dead-zone half-widths up / down at 1.5 V | 55.8 / 55.3 mV | 53.1 / 47.6 mV | 63.6 / 60.2 mV | 44.4 / 47.3 mV | 62.1 / 59.3 mV |
+| Quiescent current | 262 uA | 258 uA | 255 uA | 272 uA | 257 uA |
+| Unity-gain frequency, full load, model / transistors | 1.530 / 1.531 MHz | 1.656 / 1.658 MHz | 1.259 / 1.263 MHz | 1.968 / 1.970 MHz | 1.470 / 1.472 MHz |
+| the same, 10 pF alone | 1.856 / 1.827 MHz | 1.996 / 1.957 MHz | 1.511 / 1.496 MHz | 2.416 / 2.368 MHz | 1.815 / 1.792 MHz |
+| Phase margin, full load, model / transistors | 65.6 / 65.2 deg | 74.0 / 74.1 deg | 68.3 / 67.9 deg | 63.1 / 63.0 deg | 57.9 / 57.0 deg |
+| the same, 10 pF alone | 85.6 / 84.6 deg | 92.9 / 92.3 deg | 89.3 / 88.3 deg | 81.3 / 80.4 deg | 78.8 / 77.4 deg |
+| Rise, model / transistors | 0.863 / 0.817 us | 0.935 / 0.897 us | 1.028 / 0.991 us | 0.713 / 0.650 us | 0.781 / 0.760 us |
+| Fall, model / transistors | 0.714 / 0.693 us | 0.784 / 0.778 us | 0.907 / 0.864 us | 0.535 / 0.531 us | 0.659 / 0.650 us |
+| settle_error_pct (limit 15%, stretch 5%) | 5.68% | 4.28% | 4.94% | 9.82% | 2.86% |
+| small_steps_error_pct (limit 15%) | 16.6% | 12.0% | 15.2% | 38.1% | 9.7% |
 
-The dead-zone half-widths are the feet of the boost's straight line through its 20 and 60 uA points, and the saturated boost currents were 534 and 488 uA at tt (509, 489 at ss_cold; 494, 465 at ss_hot; 596, 524 at ff_cold; release run). The model meets the specification's 15% at every corner and the project's own 5% at tt, ss_cold and ss_hot. At ff_cold its boost spikes on the rising edge about 30 ns before the transistors' does and twice as high, since the model's comparator outputs have no capacitance to slew, and it settles 0.08 us late. Modelling those outputs as nodes, with capacitances from the boost's turn-on delay in a block deck, brought that rise within 8.4% but put the fall 12 to 16% off at three corners, so it was not kept (doc/failures/model-rising-edge.md).
+The model's loop is the transistors' within 2.1% on unity-gain frequency and 1.4 degrees on margin everywhere, and it settles the 2 V step within the specification's 15% at every corner. On the small steps the two waveforms agree closely, but a 250 mV fall undershoots by 6.4 mV on the transistors at ff_cold against 2.9 mV on the model, so one comes back into the 5 mV band and the other never leaves it (doc/failures/model-loop-from-the-corner.md). That row stays open.
 
-`make sweep` runs every step between the nine taps of 0.5 to 2.5 V, both ways, on the model at the four corners (288 steps), and three steps per corner on the extracted leaves beside it (sweep run, 2026-12-23, with the model of the model run). runs/model_sweep.csv holds every step. All 288 model steps settled. The slowest is the full 0.5 to 2.5 V rise at every corner (0.90 us at ss_hot), and the fastest a 250 mV step (0.27 us at ff_cold). The model's error on the transistors' own steps shows where it can be trusted:
+`make sweep` runs every step between the nine taps of 0.5 to 2.5 V, both ways, on the model at the five corners (360 steps), and three steps per corner, up and back, on the extracted leaves beside it (sweep run, 2026-12-23, with the model of the model run). runs/model_sweep.csv holds every step. All 360 model steps settled. The slowest is the full 0.5 to 2.5 V rise (1.03 us at ss_hot). The model's error on the transistors' own steps shows where it can be trusted:
 
 | Corner | 2 V rise | 2 V fall | 250 mV up | 250 mV down | 80 mV up | 80 mV down |
 |---|---|---|---|---|---|---|
-| tt | 3.5% | 3.2% | 17.3% | 51.5% | 30.9% | 14.7% |
-| ss_cold | 3.7% | 2.5% | 12.6% | 19.2% | 15.0% | 9.1% |
-| ss_hot | 1.5% | 0.5% | 10.8% | 25.9% | 12.7% | 12.1% |
-| ff_cold | 11.5% | 6.1% | 17.1% | 10.6% | 35.5% | 19.0% |
+| tt | 5.7% | 3.0% | 7.5% | 16.6% | 2.4% | 2.5% |
+| ss_cold | 4.3% | 0.8% | 12.0% | 8.6% | 3.1% | 3.0% |
+| ss_hot | 3.8% | 4.9% | 8.3% | 15.2% | 2.6% | 2.6% |
+| ff_cold | 9.8% | 0.9% | 9.9% | 38.1% | 3.2% | 2.5% |
+| ff_hot | 2.9% | 1.4% | 3.1% | 9.7% | 2.7% | 3.4% |
 
-The 250 mV steps run between 1.5 and 1.75 V and the 80 mV steps, just beyond the dead zone, between 1.5 and 1.58 V. The model holds on the 2 V step, for which it was characterised. On small steps the transistors' boost turns on about 120 ns after the edge, where the model's turns on at once, so the model can be off by half, though never by more than 0.12 us. The sweep's small-step times are the model's, not a prediction for the transistors (doc/design_review.rst, C7).
+The 250 mV steps run between 1.5 and 1.75 V and the 80 mV steps, just beyond the dead zone, between 1.5 and 1.58 V. The sweep's other steps are the model's alone, not a prediction checked on the transistors.
+
 ## What was run and what was not
 
 Run, on 2026-12-23:
 
-- Every row of the specification at its corners on the extracted leaves, with the mismatch samples that the rows name, the planted faults and the model bench (release run), and the model bench again after the model's last change (model run).
-- Settling, both phase margins, step charge and quiescent current on the flat extraction of the whole buffer (whole run).
-- DRC, LVS and each block's own row on every drawn cell, in its own configuration.
-- The model sweep of every tap step at the four corners, with three steps per corner on the extracted leaves (sweep).
-- The corner crossings that CI does not run (doc/crossings.md, on the extracted leaves, before the schematics were redrawn; the netlists did not change).
+- Every row of the specification and every project row at its corners on the extracted leaves, with the mismatch samples that the rows name (leaves run), and the model bench (model run).
+- Settling, overshoot, settling over mismatch at ss_hot and ff_hot, both phase margins, step charge and quiescent current on the flat extraction of the whole buffer (whole run).
+- The planted Cc fault on a patched copy (model and loop benches). CI's `signoff run` reruns every planted fault's row.
+- DRC, LVS and each block's own row on every drawn cell, in its own configuration, in CI.
+- The model sweep of every tap step at the five corners, with three steps per corner, up and back, on the extracted leaves (sweep).
+- The corner crossings that CI does not run (doc/crossings.md, extracted leaves).
 
 Not run:
 
-- No electromigration or antenna check. The boost supplies carry spikes of up to 1.4 mA.
-- No mismatch on the flat extraction of the whole buffer; mismatch was simulated on the extracted leaves only.
-- No noise analysis.
+- No electromigration or antenna check. The boost supplies carry up to 0.54 mA.
+- No noise analysis and no supply rejection.
 - No resistance extraction; the extractions are capacitance only.
-- The model was checked against the transistors on the 2 V step and on three steps per corner of the sweep only. Of the sweep's 288 model steps, 16 were also run on the transistors (the 2 V and the 1.5 to 1.75 V steps at each corner), and the other 272 are the model's alone.
-- The supply range between the corners (for example 5.5 V hot) was not run, except for the crossings of doc/crossings.md.
+- The model was checked against the transistors on the 2 V step, on two small steps up and back and on the loop at every corner. Of the sweep's 360 model steps, 30 were also run on the transistors, and the other 330 are the model's alone.
+- The supply range between the corners was not run, except for the crossings of doc/crossings.md.

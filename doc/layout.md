@@ -16,7 +16,7 @@ Areas are signoff's figures (CELL.area_um2) from the runs of each cell's configu
 
 ## Configurations
 
-Each drawn cell has a configuration of kind analog in signoff/ for DRC, LVS, extraction and one row on that block alone, at the specification's four corners (signoff/common/corners.toml). signoff/arnica_slew.toml, of kind models, simulates the locked rows on the four extracted leaves, joined by spice/arnica_slew.spice. signoff/arnica_slew_drawn.toml runs the rows that the specification states for extracted transistors (settling, both phase margins, step charge and quiescent current) on the flat extraction of the whole buffer, top-level wiring included.
+Each drawn cell has a configuration of kind analog in signoff/ for DRC, LVS, extraction and one row on that block alone, at the five locked corners (signoff/common/corners.toml). signoff/arnica_slew.toml, of kind models, simulates the locked rows on the four extracted leaves, joined by spice/arnica_slew.spice. signoff/arnica_slew_drawn.toml runs the rows that the specification states for extracted transistors (settling, both phase margins, step charge and quiescent current) on the flat extraction of the whole buffer, top-level wiring included.
 
 | Configuration | Cell | Its own row | Bound |
 |---|---|---|---|
