@@ -51,6 +51,26 @@ proc gnuplot {name script} {
   puts "plots: wrote doc/plots/$name.png"
 }
 
+# gain over phase against frequency, with the -180 degree line
+proc bode {name title gain phase frequencies degrees} {
+  gnuplot $name "
+  set multiplot layout 2,1 title \"$title\"
+  set grid
+  set logscale x
+  set format x '%.0s%c'
+  set xrange \[$frequencies\]
+  set ylabel 'loop gain (dB)'
+  set key left bottom
+  plot [join $gain {, }]
+  set xlabel 'frequency (Hz)'
+  set ylabel 'phase (deg)'
+  set yrange \[$degrees\]
+  set ytics 45
+  plot [join $phase {, }], -180 with lines lc rgb 'gray' notitle
+  unset multiplot
+"
+}
+
 # step response and boost currents at the five corners
 foreach {name edge direction} {settle_rise 3e-6 "Rising step, 0.5 to 2.5 V" settle_fall 6e-6 "Falling step, 2.5 to 0.5 V"} {
   set figure [expr {$name eq "settle_rise" ? "rise_us" : "fall_us"}]
@@ -94,22 +114,7 @@ foreach corner {tt ff_hot} {
   lappend phase "'$path' using 1:3 with lines lw 1.5 lc rgb '$colour' notitle"
   lappend phase "'$path' using 1:5 with lines lw 1.5 dt 2 lc rgb '$colour' notitle"
 }
-gnuplot loop "
-  set multiplot layout 2,1 title \"Loop gain, broken at fb, input at 2.5 V\\nextracted leaves; tt and ff_hot\"
-  set grid
-  set logscale x
-  set format x '%.0s%c'
-  set xrange \[0.1:1e9\]
-  set ylabel 'loop gain (dB)'
-  set key left bottom
-  plot [join $gain {, }]
-  set xlabel 'frequency (Hz)'
-  set ylabel 'phase (deg)'
-  set yrange \[-200:20\]
-  set ytics 45
-  plot [join $phase {, }], -180 with lines lc rgb 'gray' notitle
-  unset multiplot
-"
+bode loop "Loop gain, broken at fb, input at 2.5 V\\nextracted leaves; tt and ff_hot" $gain $phase 0.1:1e9 -200:20
 
 # boost current against the input difference, loop open
 set path [data plots-dead-zone dead_zone_wave tt 8]
@@ -166,19 +171,4 @@ foreach {load column} {{full load} 2 {10 pF alone} 6} {
   lappend phase "'$transistor' using 1:[expr {$column + 2}] with lines lw 2 dt $dash lc rgb '#0060c0' notitle"
   lappend phase "'$model' using 1:[expr {$column + 2}] with lines lw 1.5 dt $dash lc rgb '#c00020' notitle"
 }
-gnuplot model_loop "
-  set multiplot layout 2,1 title \"The model's loop over the transistors', broken at fb, input at 2.5 V, tt\\nmodel parameters from the block decks of the same run\"
-  set grid
-  set logscale x
-  set format x '%.0s%c'
-  set xrange \[1e3:1e8\]
-  set ylabel 'loop gain (dB)'
-  set key left bottom
-  plot [join $gain {, }]
-  set xlabel 'frequency (Hz)'
-  set ylabel 'phase (deg)'
-  set yrange \[-270:0\]
-  set ytics 45
-  plot [join $phase {, }], -180 with lines lc rgb 'gray' notitle
-  unset multiplot
-"
+bode model_loop "The model's loop over the transistors', broken at fb, input at 2.5 V, tt\\nmodel parameters from the block decks of the same run" $gain $phase 1e3:1e8 -270:0

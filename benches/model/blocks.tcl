@@ -141,6 +141,19 @@ print class_a_ua
 .end" {class_a_ua}
 }
 
+# one more buffer at rest for a deck, on its own reference, with its loop closed for DC only
+proc copy {name} {
+  return "x$name vdd 0 vdd_boost vss_boost ibias_$name en inp fb_$name out_$name arnica_slew
+iref_$name vdd ibias_$name 10u
+rref_$name vdd ibias_$name 5meg
+rclose_$name out_$name fb_$name 1g"
+}
+
+# a node driven by 1 V of AC through 1 F, so that it keeps its own operating point
+proc drive {name node} {
+  return "vdrive_$name drive_$name 0 dc 0 ac 1\ncdrive_$name drive_$name $node 1"
+}
+
 # The second stage and its compensation as elements, from two buffers at rest at mid-range
 # with the loop closed for DC only. In the first, the gate is driven through 1 F and out is
 # held: the current out of out is -gm2 plus the branch to the gate (Cc in series with Rz,
@@ -169,53 +182,36 @@ vin source 0 1.5
 xdriven vdd 0 vdd_boost vss_boost ibias en inp fb out arnica_slew
 rclose out fb 1g
 chold fb 0 1
-vsense out out_held 0
-cout_held out_held 0 1
-vdrive drive 0 dc 0 ac 1
-cdrive drive xdriven.xamplifier.gate 1
-xheld vdd 0 vdd_boost vss_boost ibias_held en inp fb_held out_held_gate arnica_slew
-iref_held vdd ibias_held 10u
-rref_held vdd ibias_held 5meg
-rclose_held out_held_gate fb_held 1g
+vsense out out_ground 0
+cout_ground out_ground 0 1
+[drive gate xdriven.xamplifier.gate]
+[copy held]
 chold_held fb_held 0 1
 cgate_held xheld.xamplifier.gate 0 1
-vdrive_out drive_out 0 dc 0 ac 1
-cdrive_out drive_out out_held_gate 1
-xmirror vdd 0 vdd_boost vss_boost ibias_mirror en inp fb_mirror out_mirror arnica_slew
-iref_mirror vdd ibias_mirror 10u
-rref_mirror vdd ibias_mirror 5meg
-rclose_mirror out_mirror fb_mirror 1g
+[drive out out_held]
+[copy mirror]
 chold_mirror fb_mirror 0 1
 cgate_mirror xmirror.xamplifier.gate 0 1
-vdrive_mirror drive_mirror 0 dc 0 ac 1
-cdrive_mirror drive_mirror xmirror.xamplifier.d1 1
-xfeed vdd 0 vdd_boost vss_boost ibias_feed en inp fb_feed out_feed arnica_slew
-iref_feed vdd ibias_feed 10u
-rref_feed vdd ibias_feed 5meg
-rclose_feed out_feed fb_feed 1g
+[drive mirror xmirror.xamplifier.d1]
+[copy feed]
 cout_feed out_feed 0 1
 ctail_feed xfeed.xamplifier.tail 0 1
 vsense_feed xfeed.xamplifier.d1 d1_held 0
 cd1_feed d1_held 0 1
-vdrive_feed drive_feed 0 dc 0 ac 1
-cdrive_feed drive_feed fb_feed 1
-xdetector_mirror vdd 0 vdd_boost vss_boost ibias_detector en inp fb_detector out_detector arnica_slew
-iref_detector vdd ibias_detector 10u
-rref_detector vdd ibias_detector 5meg
-rclose_detector out_detector fb_detector 1g
+[drive feed fb_feed]
+[copy detector]
 chold_detector fb_detector 0 1
-vdrive_detector drive_detector 0 dc 0 ac 1
-cdrive_detector drive_detector xdetector_mirror.xdetector.d8 1
+[drive detector xdetector.xdetector.d8]
 .control
 echo init \$num_threads \$ngbehavior
-save v(xdriven.xamplifier.gate) i(vdrive) i(vsense) v(out_held_gate) i(vdrive_out) v(xmirror.xamplifier.d1) i(vdrive_mirror) i(vsense_feed) v(fb_feed) i(vdrive_detector) v(xdetector_mirror.xdetector.d8)
+save v(xdriven.xamplifier.gate) i(vdrive_gate) i(vsense) v(out_held) i(vdrive_out) v(xmirror.xamplifier.d1) i(vdrive_mirror) i(vsense_feed) v(fb_feed) i(vdrive_detector) v(xdetector.xdetector.d8)
 ac dec 10 1k 1g
-let gate = -i(vdrive) / v(xdriven.xamplifier.gate)
+let gate = -i(vdrive_gate) / v(xdriven.xamplifier.gate)
 let transfer = i(vsense) / v(xdriven.xamplifier.gate)
-let out = -i(vdrive_out) / v(out_held_gate)
+let out = -i(vdrive_out) / v(out_held)
 let mirror = -i(vdrive_mirror) / v(xmirror.xamplifier.d1)
 let feed = i(vsense_feed) / v(fb_feed)
-let detector = -i(vdrive_detector) / v(xdetector_mirror.xdetector.d8)
+let detector = -i(vdrive_detector) / v(xdetector.xdetector.d8)
 let gate_real = real(gate)
 let gate_imag = imag(gate)
 let transfer_real = real(transfer)
