@@ -164,11 +164,16 @@ proc drive {name node} {
 # device's drain then takes beyond its transconductance is its channel charge. In the
 # fifth, the detector's fb-side diode is driven, which both comparators mirror.
 proc measure_stage {} {
-  set frequencies {1k 10meg 100meg 1g}
+  set admittances {gate transfer out mirror feed detector}
   set reads {}
   set figures {}
-  foreach frequency $frequencies {
-    foreach admittance {gate transfer out mirror feed detector} {
+  foreach admittance $admittances {
+    foreach part {real imag} {
+      append reads "let ${admittance}_$part = $part\($admittance\)\n"
+    }
+  }
+  foreach frequency {1k 10meg 100meg 1g} {
+    foreach admittance $admittances {
       foreach part {real imag} {
         append reads "meas ac ${admittance}_${part}_$frequency find ${admittance}_$part at=$frequency\n"
         lappend figures ${admittance}_${part}_$frequency
@@ -212,18 +217,6 @@ let out = -i(vdrive_out) / v(out_held)
 let mirror = -i(vdrive_mirror) / v(xmirror.xamplifier.d1)
 let feed = i(vsense_feed) / v(fb_feed)
 let detector = -i(vdrive_detector) / v(xdetector.xdetector.d8)
-let gate_real = real(gate)
-let gate_imag = imag(gate)
-let transfer_real = real(transfer)
-let transfer_imag = imag(transfer)
-let out_real = real(out)
-let out_imag = imag(out)
-let mirror_real = real(mirror)
-let mirror_imag = imag(mirror)
-let feed_real = real(feed)
-let feed_imag = imag(feed)
-let detector_real = real(detector)
-let detector_imag = imag(detector)
 $reads.endc
 .end" $figures]
   return [stage_elements $values]
