@@ -78,7 +78,7 @@ Each figure names its view and its run. All runs were made on 2026-12-23 on the 
 | sweep | `make sweep` | the model, with three steps per corner, up and back, on the extracted leaves |
 | plots | `make plots` | the extracted leaves and the model, for the curves |
 
-The leaves and whole runs run the same rows and benches as CI's `signoff run` of those two configurations. Rows of the specification follow. Typical is tt and worst is the worst corner, named. Mismatch rows use the kit's mismatch models with fixed seeds.
+The leaves and whole runs simulate the same transistor benches and rows as CI's `signoff run` of those two configurations, without its DRC, LVS and planted faults. Rows of the specification follow. Typical is tt and worst is the worst corner, named. Mismatch rows use the kit's mismatch models with fixed seeds.
 
 | Row | Limit | View, run | Typical | Worst | Where |
 |---|---|---|---|---|---|
