@@ -198,8 +198,10 @@ module arnica_slew(vdd, vss, vdd_boost, vss_boost, ibias, en, inp, fb, out);
     I(inp, vss) <+ 1e-12 * V(inp, vss);
     I(fb, vss) <+ 1e-12 * V(fb, vss);
 
-    // rest of the quiescent current, and the reference pin
-    I(vdd, vss) <+ on * max(quiescent - class_a - 1.5 * tail - detector_tail, 0);
+    // Rest of the quiescent current, and the reference pin. The quiescent deck counts the
+    // reference's own current and both comparator sources at rest, which the elements above
+    // already draw from vdd, so they are taken off here.
+    I(vdd, vss) <+ on * max(quiescent - class_a - 1.5 * tail - 2 * detector_tail + delta_down - V(ibias, vss) / 100e3, 0);
     I(ibias, vss) <+ V(ibias, vss) / 100e3;
   end
 endmodule
