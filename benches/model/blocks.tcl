@@ -142,8 +142,8 @@ print class_a_ua
 }
 
 # one more buffer at rest for a deck, on its own reference, with its loop closed for DC only
-proc copy {name} {
-  return "x$name vdd 0 vdd_boost vss_boost ibias_$name en inp fb_$name out_$name arnica_slew
+proc copy {name {inp inp}} {
+  return "x$name vdd 0 vdd_boost vss_boost ibias_$name en $inp fb_$name out_$name arnica_slew
 iref_$name vdd ibias_$name 10u
 rref_$name vdd ibias_$name 5meg
 rclose_$name out_$name fb_$name 1g"
@@ -267,29 +267,21 @@ vdd vdd 0 {vdd}
 vboost vdd_boost 0 {vdd}
 vboost_return vss_boost 0 0
 ven en 0 {vdd}
-xcoupling vdd 0 vdd_boost vss_boost ibias en inp fb out arnica_slew
-iref vdd ibias 10u
-rref vdd ibias 5meg
+[copy coupling]
 vin inp 0 1.5
-rclose out fb 1g
-cout out 0 1
-vdrive drive 0 dc 0 ac 1
-cdrive drive fb 1
-xloaded vdd 0 vdd_boost vss_boost ibias_loaded en inp_loaded fb_loaded out_loaded arnica_slew
-iref_loaded vdd ibias_loaded 10u
-rref_loaded vdd ibias_loaded 5meg
+cout_coupling out_coupling 0 1
+[drive coupling fb_coupling]
+[copy loaded inp_loaded]
 vin_loaded inp_level 0 1.5
 rin_loaded inp_level inp_loaded 1g
-rclose_loaded out_loaded fb_loaded 1g
 cout_loaded out_loaded 0 1
 cfb_loaded fb_loaded 0 1
-vdrive_loaded drive_loaded 0 dc 0 ac 1
-cdrive_loaded drive_loaded inp_loaded 1
+[drive loaded inp_loaded]
 .control
 echo init \$num_threads \$ngbehavior
-save i(vin) v(fb) i(vdrive_loaded) v(inp_loaded)
+save i(vin) v(fb_coupling) i(vdrive_loaded) v(inp_loaded)
 ac lin 1 1meg 1meg
-let coupling_pf = imag(i(vin) / v(fb)) / (2 * pi * 1meg) * 1e12
+let coupling_pf = imag(i(vin) / v(fb_coupling)) / (2 * pi * 1meg) * 1e12
 let loaded_pf = imag(-i(vdrive_loaded) / v(inp_loaded)) / (2 * pi * 1meg) * 1e12
 print coupling_pf loaded_pf
 .endc
@@ -393,10 +385,8 @@ vup_return up_return 0 0
 xdown vdd en level down_difference down_supply down_return fixture
 vdown_supply down_supply 0 {vdd}
 vdown_return down_return 0 0
-vdrive_up drive_up 0 dc 0 ac 1
-cdrive_up drive_up xup.pull_up_n 1
-vdrive_down drive_down 0 dc 0 ac 1
-cdrive_down drive_down xdown.pull_down 1
+[drive up xup.pull_up_n]
+[drive down xdown.pull_down]
 .control
 echo init \$num_threads \$ngbehavior
 save i(vdrive_up) v(xup.pull_up_n) i(vdrive_down) v(xdown.pull_down)
