@@ -2,7 +2,7 @@
 
 arnica-slew is a gamma reference buffer for the lower half of an LCD gamma ladder. It takes one tap voltage of 0.5 to 2.5 V and drives a panel line (200 Ohm in series with 100 pF, plus 10 pF at the pin) on SKY130 with g5v0d10v5 devices only.
 
-A PMOS-input two-stage Miller amplifier sets the accuracy and the small-signal settling. Beside it, a diode-loaded PMOS detector pair watches the same two inputs and feeds two current comparators, whose PMOS mirrors are skewed by plus and minus delta against the detector's tail. Inside the dead zone of 2*deltaI/gm (about plus and minus 50 mV) both comparators rest against a rail and the push-pull boost pair is off, so the buffer idles on about 260 uA. Outside it the boost pair carries up to about half a milliampere into the line, so a 2 V step settles to 5 mV in under 1 us at every corner.
+A PMOS-input two-stage Miller amplifier sets the accuracy and the small-signal settling. Beside it, a diode-loaded PMOS detector pair watches the same two inputs and feeds two current comparators, whose PMOS mirrors are skewed by plus and minus delta against the detector's tail. Inside the dead zone of 2*deltaI/gm (about plus and minus 50 mV) both comparators rest against a rail and the push-pull boost pair is off, so the buffer idles on about 260 uA. Outside it the boost pair carries up to about half a milliampere into the line, so a 2 V step settles to 5 mV in under 1 us at every corner (the Results below give each figure with its run and view).
 
 ## Block diagram
 
@@ -155,7 +155,7 @@ Floating top plates leave nodes that only capacitors touch, at which ngspice fin
 
 ## Curves
 
-The rising and falling 2 V steps at the five corners, on the extracted leaves, with the currents of the two boost supplies. The pull-up boost turns on about 70 ns after the rising edge, while its comparator swings the boost gate, and then carries 0.35 to 0.45 mA while out moves.
+The rising and falling 2 V steps at the five corners, on the extracted leaves, with the currents of the two boost supplies. The pull-up boost reaches 20 uA 62 to 77 ns after the rising edge (68 ns at tt), while its comparator swings the boost gate, then peaks at 0.43 to 0.51 mA and sags while out moves (plots run).
 
 ![Rising step](plots/settle_rise.png)
 

@@ -6,7 +6,7 @@ Every figure in this note is the model bench, model against extracted leaves, fr
 
 ## Cause
 
-Comparing the two loops element by element with AC decks on the extracted amplifier, with internal nodes driven or held through 1 F, found five things missing from the model:
+Comparing the two loops element by element found five things missing from the model. The element figures below come from AC decks on the extracted leaves, with internal nodes driven or held through 1 F, run through ngspice with the model run's .spiceinit at ff_cold (the boost's turn-off at ff_hot), 2026-12-23. Those decks became the model bench's stage and input decks.
 
 - The second stage: gm2 at rest, Rz, Cc, the gate's 0.5 pF to vss and 0.2 pF to out, and out's own 1.0 pF. The softplus knee of the second stage's law also cut its slope at rest by 13%, so gm2 as a parameter was not gm2 in the circuit.
 - The first stage's mirror: its diode node has 1.57 pF on 50 to 75 uS, a pole near 5 to 7 MHz on the fb half of the signal.
