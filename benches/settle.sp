@@ -6,7 +6,29 @@ vin source 0 pwl(0 0.5 3u 0.5 3.01u 2.5 6u 2.5 6.01u 0.5 9u 0.5)
 xdut vdd 0 vdd_boost vss_boost ibias en inp out out arnica_slew
 .include full_load.inc
 
+* The second stage alone, with its own bias, its gate swept and out held at mid-range:
+* the gate level at which its current falls to a tenth of rest.
+xstage_bias vdd 0 stage_ibias en stage_vbp stage_vbn stage_en_n bias
+istage_ref vdd stage_ibias 10u
+rstage_ref vdd stage_ibias 5meg
+xstage vdd 0 stage_in stage_in stage_out stage_vbp stage_en_n amplifier
+vstage_in stage_in 0 1.5
+vstage_out stage_out 0 1.5
+vstage_gate xstage.gate 0 0.9
+
 .control
+* second stage's off level: its current is the class-A current less what vstage_out takes
+save i(vstage_out)
+dc vstage_gate 0.3 1.2 2m
+let stage_current = i(vstage_out)
+meas dc class_a find stage_current at=0.3
+let off_current = 0.9 * class_a
+meas dc off_v when stage_current=$&off_current fall=1
+let class_a_ua = class_a * 1e6
+print off_v class_a_ua
+* A vector stays with its analysis, so the level is carried to the transient as text.
+set off_level = "$&off_v"
+
 save v(out) v(xdut.xamplifier.gate) v(inp) v(source) i(vboost) i(vboost_return)
 tran 2n 9u
 
@@ -40,6 +62,14 @@ let rise_gate_high_mv = (rise_gate_high - gate_rest) * 1000
 let fall_gate_low_mv = (fall_gate_low - gate_rest) * 1000
 let fall_gate_high_mv = (fall_gate_high - gate_rest) * 1000
 print rise_us fall_us rise_overshoot_mv fall_overshoot_mv rise_gate_low_mv rise_gate_high_mv fall_gate_low_mv fall_gate_high_mv
+
+* the gate's lowest level on either step against the stage's off level
+let gate_low = rise_gate_low
+if fall_gate_low < gate_low
+  let gate_low = fall_gate_low
+end
+let gate_over_off_mv = (gate_low - $off_level) * 1000
+print gate_over_off_mv
 
 * kickback at inp through the 5 kOhm source, beyond the final level
 * Both are positive when inp passes its source's level, and are read from the end of each 10 ns edge.

@@ -29,8 +29,8 @@ spiceprefix=X
 }
 T {44 units of 2/8, 24 uA; small units move delta in 12 mV steps} 770 -455 0 0 0.22 0.22 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 560 -250 0 0 {name=M5
-W=80
-L=8
+W=20
+L=2
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -42,10 +42,10 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-T {gm near 90 uS sets the dead zone, and 640 um2 keeps its offset small} 590 -190 0 0 0.22 0.22 {}
+T {gm near 90 uS sets the dead zone; 40 um2 of gate keeps vdd off the tap} 590 -190 0 0 0.22 0.22 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 960 -250 0 1 {name=M6
-W=80
-L=8
+W=20
+L=2
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
