@@ -139,15 +139,6 @@ proc drain_stub {array k side bus y} {
   bus_via $bus $y
 }
 
-# via1 on a gate pad at x
-proc pad_via {array k end x} {
-  upvar $array a
-  lassign [pad_y a $k $end] p0 p1
-  set y [expr {($p0 + $p1) / 2}]
-  rect metal1 [expr {$x - 0.2}] [expr {$y - 0.16}] [expr {$x + 0.2}] [expr {$y + 0.16}]
-  rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
 # gate pad to the strip on one side, at the pad's own end
 proc pad_to_strip {array k end side} {
   upvar $array a
@@ -177,11 +168,12 @@ proc bus {x y0 y1} {
   rect metal3 [expr {$x - 0.5}] $y0 [expr {$x + 0.5}] $y1
 }
 
-# Heights: the pair sits above the mirrors, and the skewed row spans both.
+# Heights: the pair sits above the mirrors, and the skewed row stands beside both.
+# The top edge stays where the top level's wires reach vbp, inp and fb.
 set order [row_order $units]
 set row_m [expr {[llength $order] + 2}]
 set pair_y [expr {[stack_height nfet 7.5 10] + 5.0}]
-set top [expr {$pair_y + [stack_height pfet 20 10]}]
+set top 304.38
 
 # skewed row: M4, M10 and M12 units between two dummies, sources on the left
 stack row pfet xrow 4.815 [expr {$top - [stack_height pfet 2 $row_m]}] 2 8 $row_m
@@ -212,11 +204,11 @@ dict for {name count} $units {
 }
 puts "row order: $order"
 
-# input pair: ABBAABBA units of 20/8 between two dummies, drains on the left.
+# input pair: ABBAABBA units of 5/2 between two dummies, drains on the left.
 # Its well and ring are on vdd, so the tail does not charge the well as it follows fb
 # up a rising step; the sources reach the tail strap through vias of their own.
 set pair_order {M5 M6 M6 M5 M5 M6 M6 M5}
-stack pair pfet xpair [expr {$row(cx) + 21.0}] $pair_y 20 8 10
+stack pair pfet xpair [expr {$row(cx) + 21.0}] $pair_y 5 2 10
 foreach device $pair_order k {1 2 3 4 5 6 7 8} {
   source_via pair $k 1
   drain_stub pair $k -1 [dict get $buses [expr {$device eq "M5" ? "d7" : "d8"}]] [unit_y pair $k]
@@ -226,13 +218,11 @@ foreach k {0 9} {
   source_tie pair $k 1 0
 }
 
-# pair's ring to the row's ring, in metal1 over the top of both
-set bar_y [expr {$top + 0.3}]
-foreach {array side} {row 1 pair -1} {
-  set x [ring_x $array $side]
-  rect metal1 [expr {$x - 0.115}] [expr {[set ${array}(top)] - 1.0}] [expr {$x + 0.115}] [expr {$bar_y + 0.5}]
-}
-rect metal1 [expr {[ring_x row 1] - 0.115}] $bar_y [expr {[ring_x pair -1] + 0.115}] [expr {$bar_y + 0.5}]
+# pair's ring to the row's ring, in metal1 over the top of the pair
+set bar_y [expr {$pair(top) + 0.3}]
+set x [ring_x pair -1]
+rect metal1 [expr {$x - 0.115}] [expr {$pair(top) - 1.0}] [expr {$x + 0.115}] [expr {$bar_y + 0.5}]
+rect metal1 [expr {[ring_x row 1] - 0.115}] $bar_y [expr {$x + 0.115}] [expr {$bar_y + 0.5}]
 
 # NMOS mirrors: M7 to M11 in units of 7.5/12, common centroid, drains on the left
 set mirror_order {M7 M8 M9 M11 M11 M9 M8 M7}
@@ -286,18 +276,31 @@ bus [dict get $buses d8] $mirror(bottom) $pair(top)
 bus [dict get $buses pull_up_n] [expr {$output_jog - 0.5}] $row(top)
 bus [dict get $buses pull_down] [expr {$output_jog - 0.5}] $row(top)
 
-# pair gates: inp on the left, fb on the right, in metal2 over the pads
+# Pair gates. The 2 um pads leave no room for metal2 between the drain stubs and the
+# tail strap, so inp and fb rise over the pair in metal3, each pad on stacked vias,
+# and step out to their ports above it.
 set inp_x [expr {$pair(cx) - 2.0}]
 set fb_x [expr {$pair(cx) + 2.0}]
 set pin_top [expr {$top + 1.5}]
+set riser [dict create M5 [expr {$pair(cx) - 0.55}] M6 [expr {$pair(cx) + 0.25}]]
 foreach device $pair_order k {1 2 3 4 5 6 7 8} {
-  set x [expr {$device eq "M5" ? $inp_x : $fb_x}]
-  pad_via pair $k -1 $x
-  pad_via pair $k 1 $x
+  set x [dict get $riser $device]
+  foreach end {-1 1} {
+    lassign [pad_y pair $k $end] p0 p1
+    via1 $x [expr {($p0 + $p1) / 2}]
+    via2 $x [expr {($p0 + $p1) / 2}]
+  }
 }
-set gate_bottom [expr {[lindex [pad_y pair 1 -1] 0] - 0.2}]
-rect metal2 [expr {$inp_x - 0.3}] $gate_bottom [expr {$inp_x + 0.3}] $pin_top
-rect metal2 [expr {$fb_x - 0.3}] $gate_bottom [expr {$fb_x + 0.3}] $pin_top
+set gate_bottom [expr {[lindex [pad_y pair 1 -1] 0] - 0.1}]
+set step_y [expr {$pair(top) + 2.0}]
+foreach {device x} [list M5 $inp_x M6 $fb_x] {
+  set r [dict get $riser $device]
+  rect metal3 [expr {$r - 0.2}] $gate_bottom [expr {$r + 0.2}] [expr {$step_y + 0.2}]
+  rect metal3 [expr {min($r, $x) - 0.2}] [expr {$step_y - 0.2}] [expr {max($r, $x) + 0.2}] [expr {$step_y + 0.2}]
+  rect metal3 [expr {$x - 0.3}] [expr {$step_y - 0.2}] [expr {$x + 0.3}] [expr {$pin_top - 1.7}]
+  via2 $x [expr {$pin_top - 2.0}]
+  rect metal2 [expr {$x - 0.3}] [expr {$pin_top - 2.4}] [expr {$x + 0.3}] $pin_top
+}
 
 # vbp leaves the row's spine in metal2 over the top dummy
 set y [unit_y row [expr {$row_m - 2}]]

@@ -74,7 +74,7 @@ layout/detector.tcl draws the detector in 35.6 x 321.2 um (11,444 um2). Every ar
 | Array | Units | Order (bottom to top) | Well and ring |
 |---|---|---|---|
 | skewed row | 90 of 2/8: M4 44, M10 27, M12 17, one dummy at each end | mirror-symmetric, built from the counts (below) | n-well and ring on vdd |
-| input pair | 10 of 20/8: M5 4, M6 4, one dummy at each end | M5 M6 M6 M5 M5 M6 M6 M5 | own n-well and ring on vdd, joined to the row's ring over the top; sources to the tail strap through their own vias |
+| input pair | 10 of 5/2: M5 4, M6 4, one dummy at each end | M5 M6 M6 M5 M5 M6 M6 M5 | own n-well and ring on vdd, joined to the row's ring over the pair; sources to the tail strap through their own vias |
 | NMOS mirrors | 10 of 7.5/12: M7, M8, M9, M11 two each, one dummy at each end | M7 M8 M9 M11 M11 M9 M8 M7 | p-tap ring on vss |
 
 The dummies have gate, source and drain on their ring's net, so LVS drops them. LVS merges the units into the schematic's devices.
@@ -99,10 +99,10 @@ The script holds the unit counts as variables and builds the order from them. Ea
 | d7, d8 | metal3 buses from the pair's drains to the mirrors |
 | pull_up_n, pull_down | metal3 buses from the row and the mirrors down to the diodes and switches |
 | vbp | metal1 spine over the row's gate pads, out at the top in metal2 |
-| inp, fb | metal2 over the pair's gate pads, out at the top |
+| inp, fb | metal3 over the pair's gate pads, on stacked vias, then up to metal2 ports at the top |
 | en_n, en | metal1 and metal2 under the diode row |
 
-The mirrors' stubs cross the channel at the same place as the row's, so they run halfway between two of the row's stubs.
+The mirrors' stubs cross the channel at the same place as the row's, so they run halfway between two of the row's stubs. The pair's gate pads are 2 um long, and between the drain stubs and the tail strap there is no room for two metal2 lines, so inp and fb rise over the pair in metal3 and step out to their ports 4 um apart above it. The pair sits just above the mirrors, and the space above it up to the top edge is left to those two wires.
 
 ### Ports
 
@@ -119,10 +119,12 @@ From `signoff extract signoff/detector.toml detector` (build/extracted/detector.
 
 | Net | Total | Largest parts |
 |---|---|---|
-| d7 | 85.6 | vss 24.1, d8 23.4, tail 15.6, vdd 13.5, inp 7.7 |
-| d8 | 92.9 | vss 34.8, d7 23.4, vdd 17.5, fb 9.7 |
-| tail | 202.1 | vdd 78.9 (the pair's junctions to its well), vss 32.4, pull_down 26.7, fb 15.9, d7 15.6, pull_up_n 12.5 |
-| pull_up_n | 87.9 | vdd 21.0, pull_down 20.8, vss 17.8, vbp 13.4, tail 12.5 |
-| pull_down | 81.8 | tail 26.7, pull_up_n 20.8, vss 18.0, vdd 9.4 |
+| d7 | 51.1 | vss 20.2, d8 15.5, tail 8.4, vdd 3.8, inp 2.0 |
+| d8 | 56.4 | vss 29.1, d7 15.5, vdd 3.9, pull_down 2.0, pull_up_n 2.0 |
+| tail | 136.1 | vdd 37.5 (the pair's junctions to its well), vss 29.2, pull_down 26.7, pull_up_n 12.5, vbp 10.4 |
+| pull_up_n | 88.0 | vdd 21.1, pull_down 20.8, vss 17.8, vbp 13.4, tail 12.5 |
+| pull_down | 81.7 | tail 26.7, pull_up_n 20.8, vss 18.0, vdd 9.3 |
+| inp | 32.0 | fb 11.2, vss 9.2, tail 4.3, vdd 4.1, d7 2.0 |
+| fb | 33.7 | vss 12.0, inp 11.2, tail 6.0, vdd 2.7, d8 1.7 |
 
 With the pair's well on its tail, the tail carried 310 fF to vss, which slowed and overshot the rising step. doc/failures/detector-tail-well.md gives the figures and the move of the well to vdd.
