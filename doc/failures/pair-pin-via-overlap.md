@@ -8,4 +8,4 @@ The 2 um gate pads leave no room for metal2 over the pair, so inp and fb now ris
 
 ## Fix
 
-The via2 sits 1.5 um below the label's centre, on a 2.4 um metal2 port, and its metal3 ends 0.3 um above the via, so nothing of the detector's lies under the top level's stack. The top level is unchanged.
+The via2 sits 1.5 um below the label's centre, on metal2 that runs 2.4 um down from the top edge, and its metal3 ends 0.3 um above the via's centre, so nothing of the detector's lies under the top level's stack. The top level is unchanged.
