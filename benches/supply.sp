@@ -2,7 +2,6 @@
 .include ../spice/arnica_slew.spice
 .include buffer.inc
 ven en 0 {vdd}
-.param vin=1.5
 vin source 0 {vin}
 xdut vdd 0 vdd_boost vss_boost ibias en inp out out arnica_slew
 .include full_load.inc
@@ -25,5 +24,10 @@ let rejection_1m_db = rejection_1m
 let rejection_lowest_db = rejection_low
 let tap_1m_db = tap_1m
 print rejection_100k_db rejection_1m_db rejection_lowest_db tap_1m_db
+
+* for the datasheet's curve: frequency (Hz), rejection at the pin and at the tap (dB)
+let frequency = real(frequency)
+set wr_singlescale
+wrdata supply.data rejection tap
 .endc
 .end
