@@ -4,7 +4,8 @@ vsupply vdd_boost 0 {vdd}
 vreturn vss_boost 0 0
 .param vout=1.5
 vout out 0 {vout}
-xboost vdd_boost vss_boost 0 pull_up_n pull_down out boost
+* clamps off as when disabled (vbn low, vbp high): the ratio is the pair's alone
+xboost vdd_boost vss_boost 0 pull_up_n pull_down out vdd 0 vdd boost
 
 * diodes as MDP and MDN of the detector, at the full-excursion comparator current
 xdiode_up pull_up_n pull_up_n vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58

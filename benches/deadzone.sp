@@ -7,7 +7,7 @@ iref vdd ibias 10u
 rref vdd ibias 5meg
 xbias vdd 0 ibias en vbp vbn en_n bias
 xdetector vdd 0 inp fb vbp en_n pull_up_n pull_down detector
-xboost boost_supply boost_return 0 pull_up_n pull_down out boost
+xboost boost_supply boost_return 0 pull_up_n pull_down out vdd vbn vbp boost
 vout out 0 {cm}
 binp inp_source 0 v = {cm} + v(diff) / 2
 bfb fb_source 0 v = {cm} - v(diff) / 2

@@ -93,5 +93,12 @@ let rise_boost_down_ma = rise_down_peak * 1000
 let fall_boost_up_ma = fall_up_peak * 1000
 let fall_boost_down_ma = fall_down_peak * 1000
 print rise_boost_up_ma rise_boost_down_ma fall_boost_up_ma fall_boost_down_ma
+
+* boost's start: edge to 20 uA in the boost device of the step's direction
+meas tran rise_start when boost_up=20u rise=1 from=3u to=6u
+meas tran fall_start when boost_down=20u rise=1 from=6u to=9u
+let rise_start_ns = (rise_start - 3u) * 1e9
+let fall_start_ns = (fall_start - 6u) * 1e9
+print rise_start_ns fall_start_ns
 .endc
 .end

@@ -56,10 +56,10 @@ set west -45.0
 set south -15.0
 
 foreach {cell ports} {
-  bias {vdd vss ibias en vbp en_n}
+  bias {vdd vss ibias en vbp vbn en_n}
   amplifier {vdd vss inp fb out vbp en_n}
   detector {vdd vss inp fb vbp en_n pull_up_n pull_down}
-  boost {vdd_boost vss_boost vss pull_up_n pull_down out}
+  boost {vdd_boost vss_boost vss pull_up_n pull_down out vdd vbp vbn}
 } {
   foreach port $ports {
     lassign [at $cell $port] x($cell.$port) y($cell.$port)
@@ -120,6 +120,11 @@ stack $x(boost.vss_boost) $y(boost.vss_boost) 2 3 1.2
 path 3 $x(boost.vss_boost) $y(boost.vss_boost) 64.0 $y(boost.vss_boost) 64.0 $south
 pin vss_boost metal4 62.5 $south 65.5 [expr {$south + 2.0}]
 
+# The boost's clamps take vdd down the cell's west edge to the trunk's branch under it.
+stack $x(boost.vdd) $y(boost.vdd) 2 4
+path 1 $x(boost.vdd) $y(boost.vdd) $x(boost.vdd) $low
+stack $x(boost.vdd) $low 3 4
+
 # reference and enable in from the west
 foreach port {ibias en} {
   path 0.6 $x(bias.$port) $y(bias.$port) $west $y(bias.$port)
@@ -131,6 +136,11 @@ path 0.6 $x(bias.vbp) $y(bias.vbp) -12.0 $y(bias.vbp) -12.0 $y(amplifier.vbp) $x
 stack $x(amplifier.vbp) $y(amplifier.vbp) 1 3
 path 0.6 $bias_east $y(bias.vbp) 158.0 $y(bias.vbp) 158.0 336.0 $x(detector.vbp) 336.0 $x(detector.vbp) $y(detector.vbp)
 stack $x(detector.vbp) $y(detector.vbp) 2 4
+
+# vbn and vbp for the boost's clamps: from the bias's east end down to their tracks' east ends
+path 0.6 $bias_east $y(bias.vbn) 134.0 $y(bias.vbn) 134.0 $y(boost.vbn) $x(boost.vbn) $y(boost.vbn)
+stack 140.0 $y(bias.vbp) 3 4
+path 0.6 140.0 $y(bias.vbp) 140.0 $y(boost.vbp) $x(boost.vbp) $y(boost.vbp)
 
 # en_n: east end of the bias up to the amplifier and down under the detector
 path 0.6 $bias_east $y(bias.en_n) 146.0 $y(bias.en_n) 146.0 $y(amplifier.en_n) $x(amplifier.en_n) $y(amplifier.en_n)
@@ -166,8 +176,9 @@ stack $x(boost.out) $y(boost.out) 2 3 2.0
 pin out metal4 [expr {$out_x - 1.0}] $south [expr {$out_x + 1.0}] [expr {$south + 2.0}]
 
 # Boost gates. The detector's metal3 buses rise beside its outputs, so pull_up_n crosses
-# the column on metal4 before it turns down onto the boost, and pull_down runs under its foot.
-set over 40.0
+# the column on metal4 above the boost's clamps before it turns down onto the boost, and
+# pull_down runs under its foot.
+set over [expr {$y(boost.vdd) + 3.0}]
 stack $x(detector.pull_up_n) $y(detector.pull_up_n) 3 4
 rect metal4 [expr {$x(detector.pull_up_n) - 0.3}] $y(detector.pull_up_n) [expr {$x(detector.pull_up_n) + 0.3}] [expr {$over + 0.3}]
 rect metal4 157.0 [expr {$over - 0.3}] [expr {$x(detector.pull_up_n) + 0.3}] [expr {$over + 0.3}]

@@ -4,7 +4,7 @@
 xbias vdd vss ibias en vbp vbn en_n bias
 xamplifier vdd vss inp fb out vbp en_n amplifier
 xdetector vdd vss inp fb vbp en_n pull_up_n pull_down detector
-xboost vdd_boost vss_boost vss pull_up_n pull_down out boost
+xboost vdd_boost vss_boost vss pull_up_n pull_down out vdd vbn vbp boost
 
 * Wiring between the cells, to ground: the flat extraction of the drawn buffer less each leaf's
 * own extraction, as tools/wire_loads.tcl prints it after `make wire-loads` (2026-12-23).

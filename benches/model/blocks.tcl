@@ -298,7 +298,7 @@ iref vdd ibias 10u
 rref vdd ibias 5meg
 xbias vdd 0 ibias en vbp vbn en_n bias
 xdetector vdd 0 inp fb vbp en_n pull_up_n pull_down detector
-xboost boost_supply boost_return 0 pull_up_n pull_down out boost
+xboost boost_supply boost_return 0 pull_up_n pull_down out vdd vbn vbp boost
 bout out 0 v = v(level)
 bfb fb 0 v = v(level)
 binp inp 0 v = v(level) + v(difference)
@@ -472,7 +472,7 @@ iref_rest vdd ibias_rest 10u
 rref_rest vdd ibias_rest 5meg
 xbias_rest vdd 0 ibias_rest en vbp_rest vbn_rest en_n_rest bias
 xdetector_rest detector_supply 0 level level vbp_rest en_n_rest up_rest down_rest detector
-xboost_rest vdd 0 0 up_rest down_rest level boost
+xboost_rest vdd 0 0 up_rest down_rest level vdd vbn_rest vbp_rest boost
 .control
 echo init \$num_threads \$ngbehavior
 save i(vsupply) i(vreturn) i(vmoving_supply) i(vheld_supply) i(vdetector)

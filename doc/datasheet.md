@@ -28,7 +28,7 @@ The four leaf cells, as drawn in cells/ and exported by `make plots`:
 | bias: 10 uA reference, PMOS mirror and enable | ![bias](plots/bias.png) |
 | amplifier: two-stage Miller, PMOS input | ![amplifier](plots/amplifier.png) |
 | detector: pair, diode loads and two skewed comparators | ![detector](plots/detector.png) |
-| boost: push-pull pair | ![boost](plots/boost.png) |
+| boost: push-pull pair and the clamps that hold its gates short of conduction at rest | ![boost](plots/boost.png) |
 
 The drawn buffer is 249 x 353 um (87,885 um2):
 
@@ -141,6 +141,19 @@ The off level is the gate voltage at which M5 as drawn, alone with its drain at 
 Every drawn cell passes DRC and LVS in its own configuration and holds one row of its own (doc/layout.md gives the bounds).
 
 The settle bench also prints what the buffer does to its source and its boost supplies. On the flat extraction of the whole buffer (whole run), inp leaves its 5 kOhm source by 20 to 30 mV on the rise and by 202 to 223 mV on the fall over the five corners, largest at ff_cold. The pull-up boost peaks at 0.43 mA (ss_hot) to 0.51 mA (ff_cold) on the rise, and the pull-down at 0.47 to 0.54 mA on the fall.
+
+### The boost's start
+
+Each comparator output ends in a clamp in the boost cell: a follower whose gate hangs two diode drops from its supply, on a reference stack fed with 0.25 uA from the bias. At rest the follower takes the comparator's excess (about 3 uA) and holds the output a few hundred mV short of its diode's conduction; once the comparator pulls the other way it lets go within about 0.1 V, so the dead zone stays 2 deltaI/gm. The stacks and followers draw from vdd and vss, not from the boost supplies, so the boost at rest stays leakage. With en low, vbn at vss and vbp at vdd open both feeds and both clamp paths.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Edge to 20 uA of boost, rise / fall, schematic | 34.9 / 47.2 ns | 28.5 / 39.9 ns | 44.1 / 60.4 ns | 24.3 / 35.2 ns | 41.6 / 55.8 ns |
+| The same without the clamps, schematic | 55.2 / 61.4 ns | 59.5 / 65.6 ns | 59.7 / 67.8 ns | 49.1 / 56.3 ns | 54.7 / 60.1 ns |
+| Edge to 20 uA of boost, rise / fall, extracted leaves | 39.3 / 66.2 ns | 32.4 / 53.7 ns | 49.6 / 80.5 ns | 28.1 / 49.6 ns | 46.4 / 77.6 ns |
+| Second-stage gate's lowest minus its off level (a tenth of rest current), extracted leaves | -181 mV | -238 mV | -159 mV | -192 mV | -137 mV |
+
+The start row (40 ns) is met on the schematic at the cold corners only. What remains lies before the comparator outputs move: both comparators mirror the fb-side diode, whose node carries three 15/12 gates (doc/failures/boost-start-mirror-pole.md). The extracted leaves include the detector's drawn pair, which is larger than its schematic's, and are slower again on the fall. The second-stage gate still falls below its off level on the rise at every corner. The clamps add 4.9 uA to the quiescent current at tt (270.7 against 265.8 uA at vin = 0.5 V, schematic).
 
 ## Planted faults
 

@@ -10,7 +10,7 @@ The whole buffer is drawn in Magic Tcl, one short script a cell in layout/, from
 | amplifier | layout/amplifier.tcl | 144 x 139 | 20,016 | the class-A pull-up, 165 fingers of 4/8 under the four MIM units of Cc |
 | detector | layout/detector.tcl | 35.6 x 321.2 | 11,444 | the skewed row of 90 units of 2/8 |
 | bias | layout/bias.tcl | 128.6 x 44.0 | 5,656 | the vbp diode, 11 fingers of 4/8 |
-| boost | layout/boost.tcl | 69.8 x 18.5 | 1,293 | two rows of 50 fingers of 1 um |
+| boost | layout/boost.tcl | 72.5 x 72.5 | 5,258 | two rows of 50 fingers of 1 um, and the two clamps above them |
 
 Areas are signoff's figures (CELL.area_um2) from the runs of each cell's configuration on 2026-12-23.
 
@@ -52,6 +52,8 @@ The amplifier sits above the bias in the left column, the boost at its foot, and
 | out | down the channel between the columns, past the boost's strap, to the south port |
 | pull_up_n | across the detector's foot on metal4, then down onto the boost |
 | pull_down | under the boost's foot |
+| vbn, vbp | from the bias's east end down to the east end of the boost's clamp tracks |
+| vdd of the boost's clamps | down the boost's west edge on metal4 to the vdd branch under it |
 
 Every port of the top is labelled on metal at the edge: vdd, vss, ibias, en, inp (metal3) and fb (metal2) on the west edge, and vdd_boost, vss_boost and out (metal4) on the south edge.
 
@@ -65,7 +67,7 @@ The pair's n-well puts about 250 fF on tail, and the MIM generator adds about 55
 
 The bias cell places its devices in two rows around a channel of metal3 tracks, one a net, and each terminal drops a metal2 strap to its track or its supply rail. MREF and MSINK share one four-finger generator as an ABBA row of 5/8 fingers on a common source, so the 1:1 mirror is interdigitated. The tracks run the cell's whole width, so the top level takes vbp and en_n from either end.
 
-The boost draws each device as one row of 50 fingers in its own guard ring, the pull-up's ring on vdd_boost and the pull-down's on vss. Sources and drains join on metal2 bands across the fingers, and out leaves on a 2 um strap on the east side.
+The boost draws each device as one row of 50 fingers in its own guard ring, the pull-up's ring on vdd_boost and the pull-down's on vss. Sources and drains join on metal2 bands across the fingers, and out leaves on a 2 um strap on the east side. The clamps and their reference stacks stand above the pair in an NMOS row and a PMOS row around a channel of metal3 tracks, as in the bias. pull_up_n and pull_down reach the channel in metal3 lanes over the pair's centre, and the clamps' vss rail joins the pair's substrate stub east of the out strap.
 
 ## Detector
 
