@@ -148,12 +148,14 @@ Each comparator output ends in a clamp in the boost cell: a follower whose gate 
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Edge to 20 uA of boost, rise / fall, schematic | 34.9 / 47.2 ns | 28.5 / 39.9 ns | 44.1 / 60.4 ns | 24.3 / 35.2 ns | 41.6 / 55.8 ns |
+| Edge to 20 uA of boost, rise / fall, schematic | 34.8 / 47.1 ns | 28.4 / 39.8 ns | 44.0 / 60.4 ns | 24.3 / 35.1 ns | 41.6 / 55.8 ns |
 | The same without the clamps, schematic | 55.2 / 61.4 ns | 59.5 / 65.6 ns | 59.7 / 67.8 ns | 49.1 / 56.3 ns | 54.7 / 60.1 ns |
 | Edge to 20 uA of boost, rise / fall, extracted leaves | 39.3 / 66.2 ns | 32.4 / 53.7 ns | 49.6 / 80.5 ns | 28.1 / 49.6 ns | 46.4 / 77.6 ns |
 | Second-stage gate's lowest minus its off level (a tenth of rest current), extracted leaves | -181 mV | -238 mV | -159 mV | -192 mV | -137 mV |
+| The same, schematic, with the clamps / without | -204 / -263 mV | -275 / -344 mV | -177 / -210 mV | -224 / -324 mV | -151 / -189 mV |
+| Boost at rest, worst of 20 samples at 0.5, 1.5 and 2.5 V, extracted leaves | 0.035 uA | 0.018 uA | 0.046 uA | 0.061 uA | 0.096 uA |
 
-The start row (40 ns) is met on the schematic at the cold corners only. What remains lies before the comparator outputs move: both comparators mirror the fb-side diode, whose node carries three 15/12 gates (doc/failures/boost-start-mirror-pole.md). The extracted leaves include the detector's drawn pair, which is larger than its schematic's, and are slower again on the fall. The second-stage gate still falls below its off level on the rise at every corner. The clamps add 4.9 uA to the quiescent current at tt (270.7 against 265.8 uA at vin = 0.5 V, schematic).
+Schematic figures are from `signoff sim signoff/arnica_slew.toml settle --schematic --samples 0`, extracted ones from the same without `--schematic`, and the rest row from `rest --samples 20` (2026-12-23). On the extracted leaves the dead-zone ratio stays 0.994 to 1.008, the 10 pF staircase within 2.13 mV, and the clearances at ss_hot at 53.5 mV (pull-up) and 49.2 mV (pull-down), mean minus 3 sigma of 30 samples. The start row (40 ns) is met on the schematic at the cold corners only. What remains lies before the comparator outputs move: both comparators mirror the fb-side diode, whose node carries three 15/12 gates (doc/failures/boost-start-mirror-pole.md). The extracted leaves include the detector's drawn pair, which is larger than its schematic's, and are slower again on the fall. The second-stage gate still falls below its off level on the rise at every corner. The clamps add 4.9 uA to the quiescent current at tt (270.7 against 265.8 uA at vin = 0.5 V, schematic).
 
 ## Planted faults
 
