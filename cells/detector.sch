@@ -59,8 +59,8 @@ spiceprefix=X
 }
 T {pair, fb side; wells on vdd so the tail does not charge them} 950 -215 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 560 0 0 0 {name=M7
-W=15
-L=12
+W=7.5
+L=6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -74,8 +74,8 @@ spiceprefix=X
 }
 T {inp-side diode, as M8} 590 -55 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 960 0 0 1 {name=M8
-W=15
-L=12
+W=7.5
+L=6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -87,10 +87,10 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-T {fb-side diode; L = 12 cuts the error of M9 near vdd by a third} 1010 -55 0 0 0.22 0.22 {}
+T {fb-side diode; 45 um2 on its node, which three gates share, lets the comparators move within 10 ns} 1010 -55 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1440 0 0 0 {name=M9
-W=15
-L=12
+W=7.5
+L=6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -119,8 +119,8 @@ spiceprefix=X
 }
 T {27 units: I/2 + 5 units, sized at vin = 0.5 V and ff_cold} 1470 -455 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1820 0 0 0 {name=M11
-W=15
-L=12
+W=7.5
+L=6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
