@@ -224,10 +224,11 @@ set x [ring_x pair -1]
 rect metal1 [expr {$x - 0.115}] [expr {$pair(top) - 1.0}] [expr {$x + 0.115}] [expr {$bar_y + 0.5}]
 rect metal1 [expr {[ring_x row 1] - 0.115}] $bar_y [expr {$x + 0.115}] [expr {$bar_y + 0.5}]
 
-# NMOS mirrors: M7 to M11 in units of 7.5/12, common centroid, drains on the left
+# NMOS mirrors: M7 to M11 in units of 3.75/6, common centroid, drains on the left
 set mirror_order {M7 M8 M9 M11 M11 M9 M8 M7}
 set mirror_drain {M7 d7 M8 d8 M9 pull_up_n M11 pull_down}
-stack mirror nfet xmirror [expr {$row(cx) + 23.0}] 0 7.5 12 10
+# raised 0.6 so that each drain stub's via, halfway between two of the row's stubs, lands within its unit's strip
+stack mirror nfet xmirror [expr {$row(cx) + 23.0}] 0.6 3.75 6 10
 
 # The mirror's stubs cross the channel where the row's stubs reach too, so each
 # one runs halfway between two of the row's stubs.

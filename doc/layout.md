@@ -8,7 +8,7 @@ The whole buffer is drawn in Magic Tcl, one short script a cell in layout/, from
 |---|---|---|---|---|
 | arnica_slew | layout/arnica_slew.tcl | 249 x 353 | 87,885 | the detector's column beside the amplifier, the bias and the boost |
 | amplifier | layout/amplifier.tcl | 144 x 139 | 20,016 | the class-A pull-up, 165 fingers of 4/8 under the four MIM units of Cc |
-| detector | layout/detector.tcl | 35.6 x 321.2 | 11,444 | the skewed row of 90 units of 2/8 |
+| detector | layout/detector.tcl | 32.6 x 320.6 | 10,461 | the skewed row of 90 units of 2/8 |
 | bias | layout/bias.tcl | 128.6 x 44.0 | 5,656 | the vbp diode, 11 fingers of 4/8 |
 | boost | layout/boost.tcl | 72.5 x 72.5 | 5,258 | two rows of 50 fingers of 1 um, and the two clamps above them |
 
@@ -71,13 +71,13 @@ The boost draws each device as one row of 50 fingers in its own guard ring, the 
 
 ## Detector
 
-layout/detector.tcl draws the detector in 35.6 x 321.2 um (11,444 um2). Every array is one generator call with `m` units stacked along y, each unit its own diffusion with its gate pads above and below it, so any unit can be wired to any net. Three such stacks stand side by side with a channel of metal3 buses between them: the skewed row on the left, the input pair above the NMOS mirrors on the right. Each unit's source strip is tied to its ring and to a metal2 strap over the ring's side, except in the input pair, whose sources reach the strap through their own vias and leave the ring on vdd. Each drain strip reaches its bus through a metal2 stub. The output diodes, the disable switches and the enable inverter sit in a row underneath, each in its own ring.
+layout/detector.tcl draws the detector in 32.6 x 320.6 um (10,461 um2). Every array is one generator call with `m` units stacked along y, each unit its own diffusion with its gate pads above and below it, so any unit can be wired to any net. Three such stacks stand side by side with a channel of metal3 buses between them: the skewed row on the left, the input pair above the NMOS mirrors on the right. Each unit's source strip is tied to its ring and to a metal2 strap over the ring's side, except in the input pair, whose sources reach the strap through their own vias and leave the ring on vdd. Each drain strip reaches its bus through a metal2 stub. The output diodes, the disable switches and the enable inverter sit in a row underneath, each in its own ring.
 
 | Array | Units | Order (bottom to top) | Well and ring |
 |---|---|---|---|
 | skewed row | 90 of 2/8: M4 44, M10 27, M12 17, one dummy at each end | mirror-symmetric, built from the counts (below) | n-well and ring on vdd |
 | input pair | 10 of 5/2: M5 4, M6 4, one dummy at each end | M5 M6 M6 M5 M5 M6 M6 M5 | own n-well and ring on vdd, joined to the row's ring over the pair; sources to the tail strap through their own vias |
-| NMOS mirrors | 10 of 7.5/12: M7, M8, M9, M11 two each, one dummy at each end | M7 M8 M9 M11 M11 M9 M8 M7 | p-tap ring on vss |
+| NMOS mirrors | 10 of 3.75/6: M7, M8, M9, M11 two each, one dummy at each end | M7 M8 M9 M11 M11 M9 M8 M7 | p-tap ring on vss |
 
 The dummies have gate, source and drain on their ring's net, so LVS drops them. LVS merges the units into the schematic's devices.
 
