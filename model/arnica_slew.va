@@ -32,6 +32,13 @@ module arnica_slew(vdd, vss, vdd_boost, vss_boost, ibias, en, inp, fb, out);
   parameter real down_threshold = 1.0 from (0:inf);     // V, the pull-down diode's Vgs at turn-on
   parameter real up_beta = 20e-6 from (0:inf);          // A/V2, the pull-up diode's square law
   parameter real down_beta = 20e-6 from (0:inf);        // A/V2, the pull-down diode's square law
+  // each comparator output's clamp, from the clamp deck on the boost cell
+  parameter real up_clamp_level = 0.8 from (0:inf);     // V, pull_up_n below vdd at which its clamp starts
+  parameter real down_clamp_level = 0.5 from (0:inf);   // V, pull_down above vss at which its clamp starts
+  parameter real up_clamp_beta = 250e-6 from (0:inf);   // A/V2, the pull-up clamp's square law
+  parameter real down_clamp_beta = 200e-6 from (0:inf); // A/V2, the pull-down clamp's square law
+  parameter real up_clamp_limit = 10e-6 from (0:inf);   // A, the pull-up clamp's limiter, its current with the node at vdd
+  parameter real down_clamp_limit = 10e-6 from (0:inf); // A, the pull-down clamp's limiter, its current with the node at vss
   // dead-zone half-widths 2 deltaI / gm at the common modes 0.5, 1.5 and 2.5 V
   parameter real up_low = 0.05 from (0:inf);
   parameter real up_middle = 0.05 from (0:inf);
@@ -82,6 +89,17 @@ module arnica_slew(vdd, vss, vdd_boost, vss_boost, ibias, en, inp, fb, out);
     input x, width;
     real x, width;
     softplus = max(x, 0) + width * ln(1 + exp(-abs(x) / width));
+  endfunction
+
+  // A clamp's current: a square law in how far its node has come within the clamp's level
+  // of the rail, held below its limiter's current by a smooth minimum.
+  analog function real clamp;
+    input overdrive, beta, limit, width;
+    real overdrive, beta, limit, width, law;
+    begin
+      law = 0.5 * beta * pow(softplus(overdrive, width), 2);
+      clamp = law / pow(1 + pow(law / limit, 4), 0.25);
+    end
   endfunction
 
   // quadratic through the three common modes
@@ -172,13 +190,15 @@ module arnica_slew(vdd, vss, vdd_boost, vss_boost, ibias, en, inp, fb, out);
     delta_down = 0.5 * detector_gm * between(common, down_low, down_middle, down_high);
 
     // Pull-up comparator: its mirror sinks the fb side from pull_up_n against a source of
-    // I_det/2 + deltaI that leaves saturation at the rail, so at rest the node sits near vdd.
-    // A larger fb side swings the node down until the diode takes the excess.
+    // I_det/2 + deltaI. At rest the clamp takes the excess and holds the node about its level
+    // below vdd, short of the diode. A larger fb side lets the clamp go and swings the node
+    // down until the diode takes the excess.
     I(up_gate, vss) <+ on * detector_fb_side * tanh(V(up_gate, vss) / knee);
     I(vdd, up_gate) <+ on * (0.5 * detector_tail + delta_up) * tanh(V(vdd, up_gate) / knee);
     I(vdd, up_gate) <+ ddt(up_capacitance * V(vdd, up_gate)) + 1e-9 * V(vdd, up_gate);
     i_up = 0.5 * up_beta * pow(softplus(V(vdd, up_gate) - up_threshold, diode_knee), 2);
     I(vdd, up_gate) <+ i_up;
+    I(up_gate, vss) <+ on * clamp(up_clamp_level - V(vdd, up_gate), up_clamp_beta, up_clamp_limit, diode_knee);
 
     // pull-down comparator, the same about vss
     I(vdd, down_gate) <+ on * (0.5 * detector_tail - delta_down) * tanh(V(vdd, down_gate) / knee);
@@ -186,6 +206,7 @@ module arnica_slew(vdd, vss, vdd_boost, vss_boost, ibias, en, inp, fb, out);
     I(down_gate, vss) <+ ddt(down_capacitance * V(down_gate, vss)) + 1e-9 * V(down_gate, vss);
     i_down = 0.5 * down_beta * pow(softplus(V(down_gate, vss) - down_threshold, diode_knee), 2);
     I(down_gate, vss) <+ i_down;
+    I(vdd, down_gate) <+ on * clamp(down_clamp_level - V(down_gate, vss), down_clamp_beta, down_clamp_limit, diode_knee);
 
     // each boost device K times its diode
     I(vdd_boost, out) <+ on * ratio_up * i_up * tanh(V(vdd_boost, out) / knee);
@@ -199,9 +220,12 @@ module arnica_slew(vdd, vss, vdd_boost, vss_boost, ibias, en, inp, fb, out);
     I(fb, vss) <+ 1e-12 * V(fb, vss);
 
     // Rest of the quiescent current, and the reference pin. The quiescent deck counts the
-    // reference's own current and both comparator sources at rest, which the elements above
-    // already draw from vdd, so they are taken off here.
-    I(vdd, vss) <+ on * max(quiescent - class_a - 1.5 * tail - 2 * detector_tail + delta_down - V(ibias, vss) / 100e3, 0);
+    // reference's own current, both comparator sources and the pull-down clamp at rest, which
+    // the elements above already draw from vdd, so they are taken off here. The pull-down
+    // clamp makes up what its source lacks, so together they draw I_det/2. The first stage
+    // draws its inp side from vdd beside the tail, half a tail more than the transistors,
+    // which can leave the rest below zero; it is kept so that the supply still balances.
+    I(vdd, vss) <+ on * (quiescent - class_a - 1.5 * tail - 2 * detector_tail - delta_up - V(ibias, vss) / 100e3);
     I(ibias, vss) <+ V(ibias, vss) / 100e3;
   end
 endmodule

@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # Tests of the model bench's own measurements: the line through two boost points, the worse
-# settling error, the deck runner's checks, the stage's elements, the diodes' law, the loop's
-# error and the sweep's table.
+# settling error, the deck runner's checks, the stage's elements, the diodes' and clamps' laws,
+# the loop's error and the sweep's table.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set work [file join $root build tests model]
@@ -116,6 +116,11 @@ expect_failure stage_elements_missing {stage_elements [dict remove $known out_im
 expect diode_law_known {diode_law 1e-6 [expr {0.8 + sqrt(2e-6 / 100e-6)}] 4e-6 [expr {0.8 + sqrt(8e-6 / 100e-6)}]} {0.8 100e-6} 1e-9
 expect diode_law_swapped {diode_law 4e-6 [expr {0.8 + sqrt(8e-6 / 100e-6)}] 1e-6 [expr {0.8 + sqrt(2e-6 / 100e-6)}]} {0.8 100e-6} 1e-9
 expect_failure diode_law_falling {diode_law 1e-6 1.0 4e-6 0.9}
+
+# A clamp of level 0.8 V, beta 250 uA/V2 and limit 10 uA, and one that grows away from its rail
+expect clamp_law_known {clamp_law 10e-6 [expr {0.8 - sqrt(2e-6 / 250e-6)}] [expr {0.8 - sqrt(8e-6 / 250e-6)}]} {0.8 250e-6} 1e-9
+expect_failure clamp_law_reversed {clamp_law 10e-6 0.5 0.6}
+expect_failure clamp_law_no_limit {clamp_law 0 0.7 0.6}
 
 # The loop against the transistors': the worse load on frequency and on margin, each way round.
 set transistor_loop {ugf_full_mhz 2.0 pm_full_deg 60 ugf_pin_mhz 2.5 pm_pin_deg 80}

@@ -334,14 +334,17 @@ print down_first_$tag down_second_$tag
     lappend figures up_first_$tag up_second_$tag down_first_$tag down_second_$tag
   }
 
-  # each diode's gate voltage at the same two points, at mid-range
+  # Each diode's gate voltage at the same two points, at mid-range. The boost current is
+  # taken again from the mid-range fixture, since the loop above left the last one's.
   lappend saved v(vdd) v(xfixture_1p5.pull_up_n) v(xfixture_1p5.pull_down)
-  append up_side "let up_gate = v(vdd) - v(xfixture_1p5.pull_up_n)
+  append up_side "let up = -i(vsupply_1p5)
+let up_gate = v(vdd) - v(xfixture_1p5.pull_up_n)
 meas dc up_gate_first find up_gate when up=20u rise=1
 meas dc up_gate_second find up_gate when up=60u rise=1
 print up_gate_first up_gate_second
 "
-  append down_side "let down_gate = v(xfixture_1p5.pull_down)
+  append down_side "let down = i(vreturn_1p5)
+let down_gate = v(xfixture_1p5.pull_down)
 meas dc down_gate_first find down_gate when down=20u rise=1
 meas dc down_gate_second find down_gate when down=60u rise=1
 print down_gate_first down_gate_second
@@ -396,6 +399,67 @@ let down_capacitance_pf = imag(-i(vdrive_down) / v(xdown.pull_down)) / (2 * pi *
 print up_capacitance_pf down_capacitance_pf
 .endc
 .end" {up_capacitance_pf down_capacitance_pf}
+}
+
+# Each clamp's current against its boost gate, from the boost cell and the bias alone with
+# the gate held by a swept source and out held mid-range. With the gate at its rail the
+# clamp conducts all its limiter lets through, which is the limit; the depths below the
+# rail at which it passes a tenth and four tenths of that give its level and square law,
+# the range in which it carries the comparator's excess at rest.
+proc measure_clamps {} {
+  set body "[circuit]
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+iref vdd ibias 10u
+rref vdd ibias 5meg
+xbias vdd 0 ibias en vbp vbn en_n bias
+xboost boost_supply 0 0 pull_up_n pull_down out vdd vbn vbp boost
+vboost boost_supply 0 {vdd}
+vout out 0 1.5
+vup pull_up_n vdd 0
+vdown pull_down 0 0
+.control
+echo init \$num_threads \$ngbehavior
+save v(vdd) v(pull_up_n) v(pull_down) i(vup) i(vdown)
+"
+  foreach side {up down} sweep {{vup 0 -1.5 -2m} {vdown 0 1.5 2m}} {
+    if {$side eq "up"} {
+      set clamp "-i(vup)"
+      set depth "v(vdd) - v(pull_up_n)"
+    } else {
+      set clamp "i(vdown)"
+      set depth "v(pull_down)"
+    }
+    append body "dc $sweep
+let clamp = $clamp
+let depth = $depth
+meas dc ${side}_limit find clamp at=0
+let ${side}_low = ${side}_limit * 0.1
+let ${side}_high = ${side}_limit * 0.4
+meas dc ${side}_depth_low find depth when clamp=\$&${side}_low fall=1
+meas dc ${side}_depth_high find depth when clamp=\$&${side}_high fall=1
+print ${side}_limit ${side}_depth_low ${side}_depth_high
+"
+  }
+  set values [simulate clamps "$body.endc\n.end" {up_limit up_depth_low up_depth_high down_limit down_depth_low down_depth_high}]
+  set clamps [dict create]
+  foreach side {up down} {
+    set limit [dict get $values ${side}_limit]
+    lassign [clamp_law $limit [dict get $values ${side}_depth_low] [dict get $values ${side}_depth_high]] level beta
+    dict set clamps ${side}_clamp_level $level
+    dict set clamps ${side}_clamp_beta $beta
+    dict set clamps ${side}_clamp_limit $limit
+  }
+  return $clamps
+}
+
+# A clamp's level and square law from its limit and the depths at a tenth and four tenths
+# of it. The clamp conducts more as its node comes towards the rail, so the law is a
+# diode's in the negative depth, whose threshold is minus the level.
+proc clamp_law {limit depth_low depth_high} {
+  if {$limit <= 0} { error "the clamp conducts nothing at its rail ($limit A)" }
+  lassign [diode_law [expr {0.1 * $limit}] [expr {-$depth_low}] [expr {0.4 * $limit}] [expr {-$depth_high}]] threshold beta
+  return [list [expr {-$threshold}] $beta]
 }
 
 # A square-law diode through two points of its current and gate voltage, as threshold and beta
@@ -500,9 +564,10 @@ print boost_up_ua boost_down_ua well_drag_pf gate_drag_pf detector_tail_ua
 .end" {boost_up_ua boost_down_ua well_drag_pf gate_drag_pf detector_tail_ua}
 }
 
-# all supply current at rest, reference included
-proc measure_quiescent {} {
-  simulate quiescent "[circuit]
+# all supply current at rest, reference included, on the transistors or the model
+proc measure_quiescent {{name quiescent} {circuit {}}} {
+  if {$circuit eq ""} { set circuit [circuit] }
+  simulate $name "$circuit
 .include $::root/benches/buffer.inc
 ven en 0 {vdd}
 vin source 0 1.5
@@ -579,6 +644,7 @@ proc characterise {} {
     [expr {60e-6 / $ratio_down}] [dict get $boost down_gate_second]] threshold beta
   dict set parameters down_threshold $threshold
   dict set parameters down_beta $beta
+  set parameters [dict merge $parameters [measure_clamps]]
   set nodes [measure_comparator_nodes]
   dict set parameters up_capacitance [expr {[dict get $nodes up_capacitance_pf] * 1e-12}]
   dict set parameters down_capacitance [expr {[dict get $nodes down_capacitance_pf] * 1e-12}]

@@ -9,6 +9,7 @@ if {[catch {
   set transistors [settle_transistors transistor_settle 0.5 2.5]
   set model_loop [loop model_loop [model_circuit $parameters]]
   set transistor_loop [loop transistor_loop [circuit]]
+  set model_quiescent [measure_quiescent model_quiescent [model_circuit $parameters]]
   set small [dict create]
   foreach final $small_steps {
     set tag [string map {. p} $final]
@@ -37,6 +38,9 @@ foreach load {full pin} {
 }
 puts "loop_frequency_error_pct = [format %.2f [dict get $loop_errors frequency_pct]]"
 puts "loop_margin_error_deg = [format %.2f [dict get $loop_errors margin_deg]]"
+
+# the model's supply current at rest against the quiescent deck's
+puts "model_quiescent_ua = [format %.2f [dict get $model_quiescent quiescent_ua]]"
 
 # each small step up and back, and the worst of them
 set small_errors [small_steps_error $small]
@@ -83,6 +87,12 @@ foreach {name key scale format} {
   down_threshold_v down_threshold 1 %.3f
   up_beta_ua_v2 up_beta 1e6 %.2f
   down_beta_ua_v2 down_beta 1e6 %.2f
+  up_clamp_level_v up_clamp_level 1 %.3f
+  down_clamp_level_v down_clamp_level 1 %.3f
+  up_clamp_beta_ua_v2 up_clamp_beta 1e6 %.2f
+  down_clamp_beta_ua_v2 down_clamp_beta 1e6 %.2f
+  up_clamp_limit_ua up_clamp_limit 1e6 %.3f
+  down_clamp_limit_ua down_clamp_limit 1e6 %.3f
   detector_capacitance_pf detector_capacitance 1e12 %.3f
   detector_gate_pf detector_gate 1e12 %.3f
 } {
