@@ -47,14 +47,14 @@ doc/datasheet.md gives every figure with its view and its run, the curves, the m
 | Phase margin, 10 pF alone | at least 50 deg | extracted leaves, leaves | 84.6 deg | 77.4 deg | ff_hot |
 | Supply charge of a rising step above quiescent | at most 330 pC | extracted leaves, leaves | 152 pC | 168 pC | ss_hot |
 | Quiescent supply current, reference included | at most 500 uA, at tt | extracted leaves, leaves | 259 to 266 uA | 266 uA | vin = 0.5 V |
-| Model against transistors on settling time | at most 15% | model and extracted leaves, model run | 5.68% | 9.82% | ff_cold |
+| Model against transistors on settling time | at most 15% | model and extracted leaves, model run | 10.42% | 15.56% | ff_hot; open |
 | Dead zone over 2*deltaI/gm | 0.8 to 1.2 | extracted leaves, leaves | 1.003 to 1.007 | 0.994, 1.008 | ff_hot, ss_cold |
 | Track staircase, error 1.5 us after each edge | at most 5 mV | extracted leaves, leaves | 1.46 mV | 2.13 mV | ff_hot |
 | Start-up from the enable pin | at most 5 us | extracted leaves, leaves | 2.29 us | 2.53 us | ss_hot |
 
-The leaves run is `signoff sim signoff/arnica_slew.toml` with every transistor bench, the whole run the same on the flat extraction of the drawn buffer (signoff/arnica_slew_drawn.toml), which agrees with the leaves within 0.01 us on settling and 0.1 degree on the margins, and the model run `signoff sim signoff/arnica_slew.toml model`. Every row of the specification is met, and so are both settling stretch rows and the 5 mV error stretch row. Neither step overshoots by more than 6.6 mV. The model's loop follows the transistors' within 2.1% on unity-gain frequency and 1.4 degrees on margin at every corner and load, and its stretch goal of 5% on settling is met at ss_cold, ss_hot and ff_hot. Two planted circuit faults, one of them aimed at two rows, and one layout fault are caught (the datasheet lists them).
+The leaves run is `signoff sim signoff/arnica_slew.toml` with every transistor bench, the whole run the same on the flat extraction of the drawn buffer (signoff/arnica_slew_drawn.toml), which agrees with the leaves within 0.01 us on settling and 0.1 degree on the margins, and the model run `signoff sim signoff/arnica_slew.toml model`. Every row of the specification is met except the model's settling at ff_hot, and so are both settling stretch rows and the 5 mV error stretch row. Neither step overshoots by more than 6.6 mV. The model's loop follows the transistors' within 1.9% on unity-gain frequency and 1.6 degrees on margin at every corner and load, and its stretch goal of 5% on settling is met at ss_cold. Two planted circuit faults, one of them aimed at two rows, and one layout fault are caught (the datasheet lists them).
 
-Two items stand open in signoff/pending. The model settles two small steps up to 38% off the transistors (a 250 mV fall at ff_cold, where the transistors undershoot just past the 5 mV band and the model does not), and the second-stage gate dips below the stage's off level for the first 80 ns of the rising step at every corner.
+Four items stand open in signoff/pending. The model settles the 2 V fall 15.56% early at ff_hot, where the transistors undershoot past the 5 mV band and the model does not, and one small step 37% early at ff_cold, where the transistors overshoot just past the band and the model just short of it. The second-stage gate dips below the stage's off level for the first 80 ns of the rising step at every corner, and the boost starts later than 40 ns on some edges.
 
 What was not run: no electromigration, antenna, noise or supply-rejection check, and no resistance extraction. The model was compared with the transistors on the 2 V step, two small steps and the loop at every corner, and the sweep's other steps are the model's alone.
 

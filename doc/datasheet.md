@@ -74,7 +74,7 @@ Each figure names its view and its run. All runs were made on 2026-12-23 on the 
 |---|---|---|
 | leaves | `signoff sim signoff/arnica_slew.toml settle offset rest loop charge quiescent deadzone track startup track_pin -j 3` | the four leaves extracted from their layouts, joined by spice/arnica_slew.spice with the wiring between cells from the top extraction |
 | whole | `signoff sim signoff/arnica_slew_drawn.toml settle loop charge quiescent -j 6` | the flat extraction of the drawn buffer, top-level wiring included |
-| model run | `signoff sim signoff/arnica_slew.toml model -j 5` | the Verilog-A model and the extracted leaves |
+| model run | `signoff sim signoff/arnica_slew.toml model -j 3` | the Verilog-A model and the extracted leaves |
 | sweep | `make sweep` | the model, with three steps per corner, up and back, on the extracted leaves |
 | plots | `make plots` | the extracted leaves and the model, for the curves |
 
@@ -95,7 +95,7 @@ The leaves and whole runs simulate the same transistor benches and rows as CI's 
 | Supply charge of a rising step above quiescent | at most 330 pC | extracted leaves, leaves | 152 pC | 168 pC | ss_hot |
 | | | whole buffer, whole | 152 pC | 168 pC | ss_hot |
 | Quiescent supply current, reference included | at most 500 uA at tt | extracted leaves and whole buffer | 259 to 266 uA | 266 uA | vin = 0.5 V |
-| Model against transistors on settling time | at most 15% (project's stretch 5%) | model and extracted leaves, model run | 5.68% | 9.82% | ff_cold |
+| Model against transistors on settling time | at most 15% (project's stretch 5%) | model and extracted leaves, model run | 10.42% | 15.56% | ff_hot; open in signoff/pending |
 | Dead zone over 2*deltaI/gm, both sides at 0.5, 1.5, 2.5 V | 0.8 to 1.2 | extracted leaves, leaves | 1.003 to 1.007 | 0.994 and 1.008 | ff_hot, ss_cold |
 | Track staircase, error 1.5 us after each edge | at most 5 mV | extracted leaves, leaves | 1.46 mV | 2.13 mV | ff_hot |
 | Start-up from the enable pin | at most 5 us | extracted leaves, leaves | 2.29 us | 2.53 us | ss_hot |
@@ -115,10 +115,10 @@ The project's own rows, on the extracted leaves (leaves run) except where named:
 | Overshoot of the falling step | at most 20 mV | 1.91 mV | 1.91 mV | tt |
 | Settling over 10 mismatch samples at ss_hot and ff_hot, rise | at most 1.5 us | | 1.020 us (whole: 0.993 us) | ss_hot |
 | Settling over 10 mismatch samples at ss_hot and ff_hot, fall | at most 1.5 us | | 0.881 us (whole: 0.881 us) | ss_hot |
-| Model's unity-gain frequency against the transistors', both loads (model run) | within 5% | 1.59% | 2.03% | ff_cold |
-| Model's phase margin against the transistors', both loads (model run) | within 3 deg | 1.00 deg | 1.38 deg | ff_hot |
-| Model against transistors on settling, stretch (model run) | at most 5% | 5.68% | 9.82% | ff_cold; met at ss_cold, ss_hot and ff_hot |
-| Model against transistors on two small steps up and back (model run) | at most 15% | 16.6% | 38.1% | ff_cold; open in signoff/pending |
+| Model's unity-gain frequency against the transistors', both loads (model run) | within 5% | 1.36% | 1.93% | ss_cold |
+| Model's phase margin against the transistors', both loads (model run) | within 3 deg | 1.28 deg | 1.62 deg | ff_hot |
+| Model against transistors on settling, stretch (model run) | at most 5% | 10.42% | 15.56% | ff_hot; met at ss_cold |
+| Model against transistors on two small steps up and back (model run) | at most 15% | 5.68% | 36.97% | ff_cold; open in signoff/pending |
 
 One ss_hot mismatch sample settles the rise on the leaves in 1.020 us, past the 1.0 us stretch, which is no row under mismatch. In one ff_hot sample of the same run the rise peaks about 33 mV above its final level. No row judges overshoot under mismatch, and that sample was not looked at further.
 
@@ -190,7 +190,7 @@ The Verilog-A model over the extracted transistors on the 2 V step, and its loop
 
 ![Model's loop over the transistors'](plots/model_loop.png)
 
-These pictures come from `make plots` of 2026-12-23 (signoff/plots/arnica_slew_plots.toml, extracted leaves and the model), and the layout from `make picture`.
+These pictures come from `make plots` of 2026-12-23 (signoff/plots/arnica_slew_plots.toml, extracted leaves and the model), and the layout from `make picture`. The model pictures were made before the clamps were added to the model and have not been made again.
 
 ## The Verilog-A model
 
@@ -201,39 +201,43 @@ model/arnica_slew.va has the ports of the buffer, so the same decks and the same
 - the second-stage gate with its capacitance to vss and to out, Cc in series with Rz to out, and the second stage, whose gate can drive it off against the class-A pull-up I2 and whose slope at rest is gm2;
 - out's own capacitance and conductance, and the inputs' capacitance beyond what the pair nodes give;
 - the detector pair, with its fb-side diode as a node that both comparators mirror; the pull-up comparator sinks that current from pull_up_n against I_det/2 + deltaI, the pull-down one the reverse at pull_down, and each output node charges until its diode takes the excess, with K times the diode current in the boost device;
+- each comparator output's clamp, a square law in how far the node has come within the clamp's level of its rail, held below its limiter's current, which at rest takes the comparator's excess and holds the node short of its diode;
 - the quiescent current, drawn from vdd.
 
-The model bench (benches/model/model.tcl) characterises the model at each corner from block decks of the extracted leaves. The amplifier decks give the gain-bandwidth and both linear slews, the share of an input edge that its common source follows, and the class-A limit. A stage deck drives or holds internal nodes of the extracted buffer through 1 F and reads gm2, Rz, Cc, the gate's capacitances, out's, the mirror, the pair's channel charge and the detector's fb-side diode. An input deck reads the inputs' capacitance on the transistors and on the model. The boost decks give the boost current against the input difference at three common modes (half-widths, slopes and each diode's square law), the saturated boost current each way, the detector's tail current, the pull-up current that fb ramping at 3.75 V/us takes, and an AC deck each comparator output's capacitance. The bench then settles the 2 V step and two small steps up and back, and runs the loop bench's own body, on the model and on the extracted leaves. From the model run:
+The model bench (benches/model/model.tcl) characterises the model at each corner from block decks of the extracted leaves. The amplifier decks give the gain-bandwidth and both linear slews, the share of an input edge that its common source follows, and the class-A limit. A stage deck drives or holds internal nodes of the extracted buffer through 1 F and reads gm2, Rz, Cc, the gate's capacitances, out's, the mirror, the pair's channel charge and the detector's fb-side diode. An input deck reads the inputs' capacitance on the transistors and on the model. The boost decks give the boost current against the input difference at three common modes (half-widths, slopes and each diode's square law), the saturated boost current each way, the detector's tail current, the pull-up current that fb ramping at 3.75 V/us takes, and an AC deck each comparator output's capacitance. A clamp deck on the boost cell and the bias alone holds each comparator output by a swept source and reads its clamp's limit at the rail and its level and square law at a tenth and four tenths of that. The bench then settles the 2 V step and two small steps up and back, and runs the loop bench's own body, on the model and on the extracted leaves. From the model run:
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | Gain-bandwidth, gm1/(2 pi (Cc + Cgo)) | 1.81 MHz | 1.83 MHz | 1.45 MHz | 2.40 MHz | 1.85 MHz |
 | Linear slew | 4.76 V/us | 4.27 V/us | 4.15 V/us | 5.57 V/us | 5.13 V/us |
-| Cc, Rz | 5.27 pF, 6.77 kOhm | 5.90 pF, 7.44 kOhm | 5.88 pF, 7.89 kOhm | 4.68 pF, 5.67 kOhm | 4.68 pF, 6.00 kOhm |
+| Cc, Rz | 5.30 pF, 6.76 kOhm | 5.94 pF, 7.43 kOhm | 5.93 pF, 7.88 kOhm | 4.71 pF, 5.66 kOhm | 4.70 pF, 6.00 kOhm |
 | gm2 at rest, I2 | 2.34 mS, 168 uA | 2.87 mS, 165 uA | 1.95 mS, 164 uA | 3.01 mS, 174 uA | 1.98 mS, 165 uA |
-| Gate to vss, gate to out, out | 0.49, 0.20, 1.00 pF | 0.49, 0.20, 1.04 pF | 0.49, 0.20, 1.04 pF | 0.50, 0.21, 0.99 pF | 0.50, 0.20, 1.02 pF |
-| Mirror diode | 58 uS, 1.58 pF | 71 uS, 1.58 pF | 49 uS, 1.58 pF | 73 uS, 1.59 pF | 50 uS, 1.58 pF |
+| Gate to vss, gate to out, out | 0.50, 0.20, 0.99 pF | 0.50, 0.20, 1.03 pF | 0.50, 0.20, 1.04 pF | 0.50, 0.21, 0.98 pF | 0.51, 0.20, 1.02 pF |
+| Mirror diode | 58 uS, 1.57 pF | 71 uS, 1.57 pF | 49 uS, 1.57 pF | 73 uS, 1.58 pF | 50 uS, 1.57 pF |
 | Pair's channel charge to a drain | 0.39 pF | 0.40 pF | 0.38 pF | 0.40 pF | 0.38 pF |
-| Inputs: inp to fb, inp to vss | 0.74, 0.41 pF | 0.74, 0.43 pF | 0.72, 0.42 pF | 0.77, 0.40 pF | 0.73, 0.42 pF |
-| Detector tail I_det and pair gm | 23.0 uA, 80 uS | 23.0 uA, 92 uS | 21.9 uA, 71 uS | 24.8 uA, 97 uS | 22.3 uA, 72 uS |
-| Detector's fb-side diode | 51 uS, 1.32 pF | 63 uS, 1.36 pF | 43 uS, 1.29 pF | 65 uS, 1.36 pF | 43 uS, 1.29 pF |
-| K, pull-up and pull-down | 57.2, 52.1 | 55.7, 52.3 | 56.5, 52.3 | 58.0, 51.3 | 57.3, 52.2 |
-| Comparator outputs, up and down | 0.68, 0.55 pF | 0.68, 0.55 pF | 0.67, 0.54 pF | 0.70, 0.56 pF | 0.67, 0.55 pF |
-| Their diodes' thresholds, up and down | 0.94, 0.63 V | 1.13, 0.78 V | 0.86, 0.56 V | 1.03, 0.71 V | 0.77, 0.49 V |
-| Dead-zone half-widths up / down at 1.5 V | 55.8 / 55.3 mV | 53.1 / 47.6 mV | 63.6 / 60.2 mV | 44.4 / 47.3 mV | 62.1 / 59.3 mV |
-| Quiescent current | 262 uA | 258 uA | 255 uA | 272 uA | 257 uA |
-| Unity-gain frequency, full load, model / transistors | 1.530 / 1.531 MHz | 1.656 / 1.658 MHz | 1.259 / 1.263 MHz | 1.968 / 1.970 MHz | 1.470 / 1.472 MHz |
-| the same, 10 pF alone | 1.856 / 1.827 MHz | 1.996 / 1.957 MHz | 1.511 / 1.496 MHz | 2.416 / 2.368 MHz | 1.815 / 1.792 MHz |
-| Phase margin, full load, model / transistors | 65.6 / 65.2 deg | 74.0 / 74.1 deg | 68.3 / 67.9 deg | 63.1 / 63.0 deg | 57.9 / 57.0 deg |
-| the same, 10 pF alone | 85.6 / 84.6 deg | 92.9 / 92.3 deg | 89.3 / 88.3 deg | 81.3 / 80.4 deg | 78.8 / 77.4 deg |
-| Rise, model / transistors | 0.863 / 0.817 us | 0.935 / 0.897 us | 1.028 / 0.991 us | 0.713 / 0.650 us | 0.781 / 0.760 us |
-| Fall, model / transistors | 0.714 / 0.693 us | 0.784 / 0.778 us | 0.907 / 0.864 us | 0.535 / 0.531 us | 0.659 / 0.650 us |
-| settle_error_pct (limit 15%, stretch 5%) | 5.68% | 4.28% | 4.94% | 9.82% | 2.86% |
-| small_steps_error_pct (limit 15%) | 16.6% | 12.0% | 15.2% | 38.1% | 9.7% |
+| Inputs on the transistors: fb into inp, all at inp | 0.61, 0.74 pF | 0.62, 0.75 pF | 0.60, 0.73 pF | 0.62, 0.75 pF | 0.60, 0.73 pF |
+| Detector tail I_det and pair gm | 24.0 uA, 86 uS | 24.6 uA, 102 uS | 23.3 uA, 75 uS | 25.6 uA, 106 uS | 23.4 uA, 77 uS |
+| Detector's fb-side diode | 51 uS, 0.37 pF | 64 uS, 0.35 pF | 44 uS, 0.37 pF | 66 uS, 0.35 pF | 44 uS, 0.37 pF |
+| K, pull-up and pull-down | 54.9, 49.7 | 54.0, 49.8 | 54.3, 49.5 | 56.2, 49.6 | 55.0, 49.5 |
+| Comparator outputs, up and down | 0.70, 0.57 pF | 0.71, 0.57 pF | 0.69, 0.56 pF | 0.72, 0.58 pF | 0.70, 0.57 pF |
+| Their diodes' thresholds, up and down | 0.91, 0.70 V | 1.09, 0.85 V | 0.83, 0.64 V | 1.00, 0.78 V | 0.74, 0.57 V |
+| Clamps' levels from their rails, up and down | 0.79, 0.54 V | 1.00, 0.71 V | 0.67, 0.43 V | 0.94, 0.66 V | 0.60, 0.38 V |
+| Clamps' square laws, up and down | 266, 185 uA/V2 | 325, 249 uA/V2 | 206, 133 uA/V2 | 372, 286 uA/V2 | 224, 148 uA/V2 |
+| Clamps' limits, up and down | 12.0, 13.0 uA | 11.2, 15.1 uA | 10.7, 12.1 uA | 14.1, 13.3 uA | 11.7, 10.7 uA |
+| Dead-zone half-widths up / down at 1.5 V | 50.2 / 52.8 mV | 40.5 / 52.0 mV | 52.6 / 64.9 mV | 37.0 / 44.2 mV | 57.7 / 56.9 mV |
+| Quiescent current, transistors / model | 266.5 / 266.0 uA | 264.0 / 263.9 uA | 259.3 / 258.1 uA | 277.1 / 277.0 uA | 259.9 / 258.3 uA |
+| Unity-gain frequency, full load, model / transistors | 1.540 / 1.544 MHz | 1.671 / 1.675 MHz | 1.266 / 1.272 MHz | 1.985 / 1.992 MHz | 1.477 / 1.483 MHz |
+| the same, 10 pF alone | 1.881 / 1.856 MHz | 2.029 / 1.990 MHz | 1.525 / 1.512 MHz | 2.471 / 2.426 MHz | 1.841 / 1.822 MHz |
+| Phase margin, full load, model / transistors | 67.3 / 66.8 deg | 75.9 / 75.8 deg | 69.8 / 69.1 deg | 65.4 / 65.1 deg | 59.4 / 58.4 deg |
+| the same, 10 pF alone | 88.7 / 87.4 deg | 96.2 / 95.2 deg | 91.8 / 90.5 deg | 85.3 / 84.2 deg | 81.7 / 80.1 deg |
+| Rise, model / transistors | 0.869 / 0.829 us | 1.011 / 0.976 us | 1.107 / 1.073 us | 0.726 / 0.682 us | 0.780 / 0.861 us |
+| Fall, model / transistors | 0.685 / 0.621 us | 0.764 / 0.737 us | 0.868 / 0.799 us | 0.510 / 0.458 us | 0.597 / 0.706 us |
+| settle_error_pct (limit 15%, stretch 5%) | 10.42% | 3.61% | 8.71% | 11.38% | 15.56% |
+| small_steps_error_pct (limit 15%) | 5.68% | 3.04% | 3.62% | 36.97% | 5.50% |
 
-The model's loop is the transistors' within 2.1% on unity-gain frequency and 1.4 degrees on margin everywhere, and it settles the 2 V step within the specification's 15% at every corner. On the small steps the two waveforms agree closely, but a 250 mV fall undershoots by 6.4 mV on the transistors at ff_cold against 2.9 mV on the model, so one comes back into the 5 mV band and the other never leaves it (doc/failures/model-loop-from-the-corner.md). That row stays open.
+The model's loop is the transistors' within 1.9% on unity-gain frequency and 1.6 degrees on margin everywhere. It settles the 2 V step within the specification's 15% at four corners and misses at ff_hot by 15.56%: there the transistors undershoot the fall by 10.5 mV below their final level and come back into the 5 mV band at 0.706 us, while the model undershoots by 4 mV and settles at 0.597 us. The small steps hold within 5.7% except at ff_cold, where the 1.5 to 1.58 V rise overshoots by 5.0 mV on the transistors and 4.6 mV on the model, so one comes back into the 5 mV band and the other never leaves it. Both rows stay open (doc/failures/model-clamps.md).
 
-`make sweep` runs every step between the nine taps of 0.5 to 2.5 V, both ways, on the model at the five corners (360 steps), and three steps per corner, up and back, on the extracted leaves beside it (sweep run, 2026-12-23, with the model of the model run). runs/model_sweep.csv holds every step. All 360 model steps settled. The slowest is the full 0.5 to 2.5 V rise (1.03 us at ss_hot). The model's error on the transistors' own steps shows where it can be trusted:
+`make sweep` runs every step between the nine taps of 0.5 to 2.5 V, both ways, on the model at the five corners (360 steps), and three steps per corner, up and back, on the extracted leaves beside it (sweep run, 2026-12-23, with the model before the clamps were added to it; not rerun since). runs/model_sweep.csv holds every step. All 360 model steps settled. The slowest is the full 0.5 to 2.5 V rise (1.03 us at ss_hot). The model's error on the transistors' own steps shows where it can be trusted:
 
 | Corner | 2 V rise | 2 V fall | 250 mV up | 250 mV down | 80 mV up | 80 mV down |
 |---|---|---|---|---|---|---|
