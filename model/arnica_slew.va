@@ -67,7 +67,7 @@ module arnica_slew(vdd, vss, vdd_boost, vss_boost, ibias, en, inp, fb, out);
   // smoothing widths
   parameter real knee = 0.2;                            // V, devices leaving saturation
   parameter real gate_width = 0.05;                     // V, subthreshold rounding of the second stage
-  parameter real diode_knee = 0.05;                     // V, comparator diodes below threshold
+  parameter real diode_knee = 0.05;                     // V, comparator diodes and clamps below threshold
 
   real on, error, common, lower, tail, gm1, inp_side, fb_side, pull_gate_up, pull_gate_down;
   real overdrive, threshold2, drive2, i_stage2, low, high;
