@@ -91,6 +91,8 @@ plots: install netlists layout model
 	signoff sim $(PLOTS) settle_wave --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 3 --out build/signoff/plots-settle
 	signoff sim $(PLOTS) loop_wave --corner tt,ff_hot -j 2 --out build/signoff/plots-loop
 	signoff sim $(PLOTS) dead_zone_wave --corner tt --out build/signoff/plots-dead-zone
+	signoff sim $(PLOTS) supply --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at vin=1.5 -j 3 --out build/signoff/plots-supply
+	signoff sim $(PLOTS) charge_share --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at vin=2.5 -j 3 --out build/signoff/plots-charge-share
 	signoff sim $(PLOTS) model --corner tt --out build/signoff/plots-model
 	tclsh tools/plots.tcl
 

@@ -6,31 +6,27 @@ vin source 0 pwl(0 0.5 3u 0.5 3.01u 2.5 6u 2.5 6.01u 0.5 9u 0.5)
 xdut vdd 0 vdd_boost vss_boost ibias en inp out out arnica_slew
 .include full_load.inc
 
-* The second stage alone, with its own bias, its gate swept and out held at mid-range:
-* the gate level at which its current falls to a tenth of rest.
+* The second stage alone, with its own bias, its gate ramped slowly through the run and out
+* held at mid-range: the gate level at which its current falls to a tenth of rest.
 xstage_bias vdd 0 stage_ibias en stage_vbp stage_vbn stage_en_n bias
 istage_ref vdd stage_ibias 10u
 rstage_ref vdd stage_ibias 5meg
 xstage vdd 0 stage_in stage_in stage_out stage_vbp stage_en_n amplifier
 vstage_in stage_in 0 1.5
 vstage_out stage_out 0 1.5
-vstage_gate xstage.gate 0 0.9
+vstage_gate xstage.gate 0 pwl(0 0.3 9u 1.2)
 
 .control
+save v(out) v(xdut.xamplifier.gate) v(inp) v(source) i(vboost) i(vboost_return) i(vstage_out) v(xstage.gate)
+tran 2n 9u
+
 * second stage's off level: its current is the class-A current less what vstage_out takes
-save i(vstage_out)
-dc vstage_gate 0.3 1.2 2m
 let stage_current = i(vstage_out)
-meas dc class_a find stage_current at=0.3
+meas tran class_a avg stage_current from=0.1u to=0.3u
 let off_current = 0.9 * class_a
-meas dc off_v when stage_current=$&off_current fall=1
+meas tran off_v find v(xstage.gate) when stage_current=$&off_current fall=1
 let class_a_ua = class_a * 1e6
 print off_v class_a_ua
-* A vector stays with its analysis, so the level is carried to the transient as text.
-set off_level = "$&off_v"
-
-save v(out) v(xdut.xamplifier.gate) v(inp) v(source) i(vboost) i(vboost_return)
-tran 2n 9u
 
 * second-stage gate at rest
 meas tran gate_rest avg v(xdut.xamplifier.gate) from=2.7u to=3u
@@ -45,6 +41,9 @@ meas tran rise_peak max v(out) from=3u to=6u
 let rise_overshoot_mv = (rise_peak - level) * 1000
 meas tran rise_gate_low min v(xdut.xamplifier.gate) from=3u to=6u
 meas tran rise_gate_high max v(xdut.xamplifier.gate) from=3u to=6u
+* hand-over: from about 400 mV of error the detector pair leaves full steering and the boost tapers
+let handover_level = level - 0.4
+meas tran rise_handover when v(out)=$&handover_level rise=1 from=3u to=6u
 
 * falling step
 let t_edge = 6u
@@ -68,7 +67,7 @@ let gate_low = rise_gate_low
 if fall_gate_low < gate_low
   let gate_low = fall_gate_low
 end
-let gate_over_off_mv = (gate_low - $off_level) * 1000
+let gate_over_off_mv = (gate_low - off_v) * 1000
 print gate_over_off_mv
 
 * kickback at inp through the 5 kOhm source, beyond the final level
@@ -93,6 +92,13 @@ let rise_boost_down_ma = rise_down_peak * 1000
 let fall_boost_up_ma = fall_up_peak * 1000
 let fall_boost_down_ma = fall_down_peak * 1000
 print rise_boost_up_ma rise_boost_down_ma fall_boost_up_ma fall_boost_down_ma
+
+* Current that holds the gate on the rise, from 80 ns after the edge to the hand-over: the boost
+* plus the class-A current of the deck's own second stage, read with its gate low and out at 1.5 V.
+let pull_up = boost_up + class_a
+meas tran rise_hold min pull_up from=3.08u to=$&rise_handover
+let rise_hold_ma = rise_hold * 1000
+print rise_hold_ma
 
 * boost's start: edge to 20 uA in the boost device of the step's direction
 meas tran rise_start when boost_up=20u rise=1 from=3u to=6u

@@ -133,6 +133,47 @@ gnuplot dead_zone "
   plot [join $curves {, }]
 "
 
+# supply rejection at the pin against frequency, tap at 1.5 V, five corners
+set curves {}
+foreach corner $corners {
+  set path [data plots-supply supply ${corner}_vin_1.5 3]
+  set colour [dict get $colours $corner]
+  set low [format %.1f [figure plots-supply supply ${corner}_vin_1.5 rejection_100k_db]]
+  set high [format %.1f [figure plots-supply supply ${corner}_vin_1.5 rejection_1m_db]]
+  lappend curves "'$path' using 1:2 with lines lw 1.5 lc rgb '$colour' title '$corner: $low dB at 100 kHz, $high dB at 1 MHz'"
+  lappend curves "'$path' using 1:3 with lines lw 1.5 dt 2 lc rgb '$colour' notitle"
+}
+lappend curves "NaN with lines lw 1.5 dt 2 lc rgb 'black' title 'the tap itself, behind 5 kOhm'"
+gnuplot supply "
+  set title \"Rejection of ripple on vdd and vdd_boost together, closed loop, full load, tap at 1.5 V through 5 kOhm\\nextracted leaves; tt, ss_cold, ss_hot, ff_cold, ff_hot\"
+  set grid
+  set logscale x
+  set format x '%.0s%c'
+  set xrange \[100:1e8\]
+  set xlabel 'frequency (Hz)'
+  set ylabel 'rejection (dB)'
+  set key left bottom
+  plot [join $curves {, }], 70 with lines lc rgb 'gray' notitle
+"
+
+# recovery from a column driver's charge share, tap at 2.5 V, five corners
+set curves {}
+foreach corner $corners {
+  set path [data plots-charge-share charge_share ${corner}_vin_2.5 3]
+  set colour [dict get $colours $corner]
+  set time [format %.2f [figure plots-charge-share charge_share ${corner}_vin_2.5 recovery_us]]
+  lappend curves "'$path' using ((\$1 - 5e-6) * 1e6):((\$2 - 2.5) * 1e3) with lines lw 1.5 lc rgb '$colour' title '$corner, within 5 mV after $time us'"
+}
+gnuplot charge_share "
+  set title \"10 pF at 0 V switched onto the line through 50 Ohm, tap at 2.5 V\\nextracted leaves; tt, ss_cold, ss_hot, ff_cold, ff_hot\"
+  set grid
+  set xrange \[-0.1:1.5\]
+  set xlabel 'time after the share (us)'
+  set ylabel 'out minus the tap (mV)'
+  set key right bottom
+  plot [join $curves {, }]
+"
+
 # the model over the transistors on the 2 V step, from the run folder of the model bench
 set folder [file join $runs plots-model spec model tt]
 foreach view {model transistor} {

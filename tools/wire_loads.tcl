@@ -33,7 +33,8 @@ proc net_capacitance {cell} {
 
 # leaf ports on each net between the cells
 set joins {
-  vbp {bias amplifier detector}
+  vbp {bias amplifier detector boost}
+  vbn {bias boost}
   en_n {bias amplifier detector}
   inp {amplifier detector}
   fb {amplifier detector}
