@@ -6,25 +6,24 @@ vin source 0 pwl(0 0.5 3u 0.5 3.01u 2.5 6u 2.5 6.01u 0.5 9u 0.5)
 xdut vdd 0 vdd_boost vss_boost ibias en inp out out arnica_slew
 .include full_load.inc
 
-* The second stage alone, with its own bias, its gate ramped slowly through the run and out
-* held at mid-range: the gate level at which its current falls to a tenth of rest.
-xstage_bias vdd 0 stage_ibias en stage_vbp stage_vbn stage_en_n bias
+* A second buffer, inp, fb and out held at mid-range and its own bias, whose second-stage gate
+* is ramped slowly through the run: the gate level at which the stage's current falls to a
+* tenth of rest. The whole buffer is used so that the flat extraction of the drawn one serves too.
+xstage vdd 0 vdd 0 stage_ibias en stage_level stage_level stage_level arnica_slew
 istage_ref vdd stage_ibias 10u
 rstage_ref vdd stage_ibias 5meg
-xstage vdd 0 stage_in stage_in stage_out stage_vbp stage_en_n amplifier
-vstage_in stage_in 0 1.5
-vstage_out stage_out 0 1.5
-vstage_gate xstage.gate 0 pwl(0 0.3 9u 1.2)
+vstage_level stage_level 0 1.5
+vstage_gate xstage.xamplifier.gate 0 pwl(0 0.3 9u 1.2)
 
 .control
-save v(out) v(xdut.xamplifier.gate) v(inp) v(source) i(vboost) i(vboost_return) i(vstage_out) v(xstage.gate)
+save v(out) v(xdut.xamplifier.gate) v(inp) v(source) i(vboost) i(vboost_return) i(vstage_level) v(xstage.xamplifier.gate)
 tran 2n 9u
 
-* second stage's off level: its current is the class-A current less what vstage_out takes
-let stage_current = i(vstage_out)
+* second stage's off level: its current is the class-A current less what vstage_level takes
+let stage_current = i(vstage_level)
 meas tran class_a avg stage_current from=0.1u to=0.3u
 let off_current = 0.9 * class_a
-meas tran off_v find v(xstage.gate) when stage_current=$&off_current fall=1
+meas tran off_v find v(xstage.xamplifier.gate) when stage_current=$&off_current fall=1
 let class_a_ua = class_a * 1e6
 print off_v class_a_ua
 
