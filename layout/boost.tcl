@@ -65,7 +65,6 @@ set ring_x [expr {$dx + $span}]
 rect metal1 [expr {$ring_x - 0.1}] [expr {$dy - 0.5}] [expr {$ring_x + 4.0}] [expr {$dy + 0.5}]
 pin vss metal1 [expr {$ring_x + 3.0}] [expr {$dy - 0.5}] [expr {$ring_x + 4.0}] [expr {$dy + 0.5}]
 
-
 # Clamps and their references above the pair (widths per finger): an NMOS row, a channel of metal3 tracks, one a
 # net, and a PMOS row, as in the bias cell. Each terminal drops a metal2 strap to its track;
 # the tracks run from the nets of the NMOS row alone up to those of the PMOS row alone, so that
@@ -73,42 +72,6 @@ pin vss metal1 [expr {$ring_x + 3.0}] [expr {$dy - 0.5}] [expr {$ring_x + 4.0}] 
 set gap 3.0
 set track_pitch 1.2
 set nets {ref_down_mid vbn pull_down pull_up_n clamp_up ref_down ref_up clamp_down vbp ref_up_mid}
-
-proc strap {x y0 y1} {
-  via1 $x $y0
-  rect metal2 [expr {$x - 0.15}] [expr {min($y0, $y1) - 0.15}] [expr {$x + 0.15}] [expr {max($y0, $y1) + 0.15}]
-}
-
-proc to_net {x y net} {
-  global track rail
-  if {[info exists rail($net)]} {
-    strap $x $y $rail($net)
-  } else {
-    strap $x $y $track($net)
-    via2 $x $track($net)
-  }
-}
-
-proc mos {type name x y side w l nf strips gate body {jog 0}} {
-  lassign [device $type $name $x $y w $w l $l nf $nf guard 1 viagb 0 viagt 0 viagl 100 viagr 100] cx cy hx hy
-  set pitch [expr {$l + 0.29}]
-  set j 0
-  foreach net $strips {
-    to_net [expr {$cx + ($j - $nf / 2.0) * $pitch}] $cy $net
-    incr j
-  }
-  set first [expr {$cx - ($nf - 1) / 2.0 * $pitch}]
-  set last [expr {$cx + ($nf - 1) / 2.0 * $pitch}]
-  set bar [expr {$cy + $side * ($w / 2.0 + 0.21)}]
-  set out [expr {$cy + $side * ($hy + 0.6)}]
-  rect metal1 [expr {$first - 0.2}] $bar [expr {$last + 0.2}] [expr {$bar + $side * 0.18}]
-  rect metal1 [expr {$first - 0.2}] $bar [expr {$first + 0.2}] [expr {$out + $side * 0.15}]
-  set gx [expr {$first - $jog}]
-  rect metal1 $gx [expr {$out - 0.15}] [expr {$first + 0.2}] [expr {$out + 0.15}]
-  to_net $gx $out $gate
-  to_net [expr {$cx - $hx}] $cy $body
-  return [expr {$x + 2 * $hx}]
-}
 
 set block_left [expr {$left + 0.3}]
 set rail(vss) [expr {$top + 3.0}]

@@ -42,3 +42,44 @@ proc strip_vias {cx nf pitch j0 y0 y1} {
     rect via1 [expr {$x - 0.13}] [expr {$y0 + 0.05}] [expr {$x + 0.13}] [expr {$y1 - 0.05}]
   }
 }
+
+# Rows of small devices beside a channel of metal3 tracks (bias and boost): each terminal drops
+# a metal2 strap to its track, or to a rail where the net has one (the arrays track and rail).
+proc track_strap {x y0 y1} {
+  via1 $x $y0
+  rect metal2 [expr {$x - 0.15}] [expr {min($y0, $y1) - 0.15}] [expr {$x + 0.15}] [expr {max($y0, $y1) + 0.15}]
+}
+
+proc to_net {x y net} {
+  global track rail
+  if {[info exists rail($net)]} {
+    track_strap $x $y $rail($net)
+  } else {
+    track_strap $x $y $track($net)
+    via2 $x $track($net)
+  }
+}
+
+# One device in its guard ring. strips lists the net of each source-drain strip; the gate
+# leaves through the li side of the ring that faces the channel, shifted by jog where the
+# strips stand too close for a strap beside them.
+proc mos {type name x y side w l nf strips gate body {jog 0}} {
+  lassign [device $type $name $x $y w $w l $l nf $nf guard 1 viagb 0 viagt 0 viagl 100 viagr 100] cx cy hx hy
+  set pitch [expr {$l + 0.29}]
+  set j 0
+  foreach net $strips {
+    to_net [expr {$cx + ($j - $nf / 2.0) * $pitch}] $cy $net
+    incr j
+  }
+  set first [expr {$cx - ($nf - 1) / 2.0 * $pitch}]
+  set last [expr {$cx + ($nf - 1) / 2.0 * $pitch}]
+  set bar [expr {$cy + $side * ($w / 2.0 + 0.21)}]
+  set out [expr {$cy + $side * ($hy + 0.6)}]
+  rect metal1 [expr {$first - 0.2}] $bar [expr {$last + 0.2}] [expr {$bar + $side * 0.18}]
+  rect metal1 [expr {$first - 0.2}] $bar [expr {$first + 0.2}] [expr {$out + $side * 0.15}]
+  set gx [expr {$first - $jog}]
+  rect metal1 $gx [expr {$out - 0.15}] [expr {$first + 0.2}] [expr {$out + 0.15}]
+  to_net $gx $out $gate
+  to_net [expr {$cx - $hx}] $cy $body
+  return [expr {$x + 2 * $hx}]
+}
