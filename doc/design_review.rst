@@ -163,7 +163,7 @@ Review of the plan beyond the specification
 Review of the five-corner buffer
 --------------------------------
 
-Of this review's findings, the model's is covered here. Figures named model run come from ``signoff sim signoff/arnica_slew.toml model`` at the five corners, 2026-12-23, the model against the extracted leaves.
+Figures named leaves run come from ``signoff sim signoff/arnica_slew.toml`` with every transistor bench on the extracted leaves, 2026-12-23, as the datasheet lists it. Figures named model run come from ``signoff sim signoff/arnica_slew.toml model`` at the five corners, 2026-12-23, the model against the extracted leaves.
 
 .. list-table::
    :header-rows: 1
@@ -177,4 +177,47 @@ Of this review's findings, the model's is covered here. Figures named model run 
      - The model's second-stage gate had no capacitance of its own, and gm2, Rz and Cc were design values at every corner, so the non-dominant pole, the zero and the loop's damping did not follow the corner, and model_settling stood at 15.27% at ff_cold.
      - A stage deck on the extracted amplifier drives or holds its internal nodes through 1 F and gives gm2, Rz, Cc, the gate's capacitance to vss and to out, out's own capacitance, the first stage's mirror and the pair's channel charge at the corner. An input deck gives the inputs' capacitance, and the detector's fb-side diode and both comparator outputs are nodes (doc/failures/model-loop-from-the-corner.md). The model bench runs the loop bench's own body on the model beside the transistors.
      - model_loop_frequency and model_loop_margin, model run: unity-gain frequency within 2.03% and margin within 1.38 degrees at every corner and load. model_settling: 2.86 to 9.82%, worst at ff_cold.
+   * - F1
+     - With the detector pair's wells on vdd, 1 V of ripple on vdd and vdd_boost reached the pin at -61.6 dB at 100 kHz and -40.5 dB at 1 MHz at tt, through the tap: the pair's tail moves with vdd and its gate capacitance couples the tail into inp through the ladder's 5 kOhm.
+     - The pair is 20/2 a side, a sixteenth of its gate area, with the wells still on vdd. An ideal bootstrapped well gives no more on the schematic (81.6 and 57.5 dB against 79.8 and 57.3 dB), so no follower is built (doc/failures/tap-ripple-through-the-pair.md).
+     - supply_rejection_100k and supply_rejection_1m at every corner and tap, leaves run: 77.7 to 84.9 dB and 49.7 to 57.5 dB. The 50 dB stretch is missed at ss_hot with the tap at 0.5 V alone (49.7 dB).
+   * - F2
+     - Each comparator output rested at its rail, so the boost reached 20 uA 64 to 72 ns after the rising edge, and the second-stage gate fell to its off level first.
+     - A clamp on each comparator output in the boost cell holds it short of its diode's conduction at rest and lets go once the comparator pulls; the detector's mirrors at 7.5/6 cut the delay on the fb-side diode's node (doc/failures/boost-start-mirror-pole.md). The gate stays below its off level (doc/failures/second-stage-gate-on-the-rise.md).
+     - boost_start_rise, leaves run: 18.7 to 36.3 ns. boost_start_fall: 31.0 to 46.6 ns, missed at ss_hot and ff_hot and open in signoff/pending. second_stage_gate: -97.6 to -215 mV, open in signoff/pending. fault_clamp_up_open is caught by boost_start_rise.
+   * - F4
+     - The rise at ss_hot settled in 0.991 us, 9 ns inside the 1.0 us stretch, and one mismatch sample in 1.020 us.
+     - Not cured. With the smaller detector pair the rise at ss_hot takes 1.074 us, past the stretch (doc/failures/rise-at-ss-hot-with-the-small-pair.md). A faster linear loop at ss_hot was not tried.
+     - settle_rise_fast (stretch), leaves run: 1.074 us at ss_hot, met elsewhere. settle_rise_mismatch: 1.085 us at worst, within 1.5 us.
 
+Review of the plan for the tap and the start
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 30 32
+
+   * - ID
+     - Failing case
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - T1
+     - A standing current in each output diode would cancel the skew and close the dead zone.
+     - Not built. The clamps carry the comparator's excess at rest and are off at conduction.
+     - dead_zone, leaves run: 0.993 to 1.007. clearance_up and clearance_down: at least 14.9 and 28.1 mV at mean minus 3 sigma. boost_at_rest_samples: at most 0.141 uA in 300 samples.
+   * - T2
+     - A bootstrapped well sized for the full load lags fb on the 10 pF edge and at enable.
+     - No well is driven: the smaller pair meets the rejection rows on its own, so the tail minus the well does not arise.
+     - supply rows, leaves run; function_pin (10 pF staircase): at most 2.13 mV; startup: at most 2.66 us.
+   * - T3
+     - The second-stage gate also falls late in the rise, while the boost sags through the slew.
+     - The sag was measured: vbp rises about 10 mV as out climbs, through the class-A device's gate-drain overlap, and the detector tail, M10 and the class-A current fall together by 5 to 7%. 400 um2 more decoupling on vbp changed nothing at ff_hot; no other cure was built. The settle bench prints the holding current.
+     - rise_hold_ma, leaves run: 0.555 to 0.640 mA from 80 ns after the edge to the hand-over, against about 0.64 mA asked at the low-Cc corners. second_stage_gate, open.
+   * - T4
+     - The charge share's dip stays near the dead zone, so the linear loop recovers it.
+     - The bench dips the pin by 168 to 175 mV at a 2.5 V tap, well past the dead zone, and the integrator's recovery through Cc overshoots by up to 70 mV (doc/failures/charge-share-recovery.md).
+     - charge_share_recovery, leaves run: 0.21 to 0.46 us except 0.525 us at ss_hot and 0.681 us at ff_hot with the tap at 2.5 V, open in signoff/pending.
+   * - T5
+     - A clamp referred to vss or vbn with boost at rest passes vdd's ripple to the pin.
+     - Each clamp's reference stack hangs from the rail of its own side (vdd for the pull-up, vss for the pull-down), and the boost at rest is held to 0.2 uA. The stacks draw from vdd and vss rather than the boost supplies, so that the boost supplies carry only the boost devices' current; ripple on vdd_boost alone was not simulated.
+     - boost_at_rest_samples: at most 0.141 uA. supply rows, with vdd and vdd_boost driven together.

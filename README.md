@@ -1,9 +1,9 @@
 # arnica-slew
 
-arnica-slew is a gamma reference buffer for the lower half of an LCD gamma ladder (taps of 0.5 to 2.5 V), for a display power-management chip on SKY130 with g5v0d10v5 devices only. A PMOS-input two-stage Miller amplifier sets the accuracy. Beside it, a diode-loaded PMOS detector pair watches the same two inputs and feeds two current comparators whose PMOS mirrors are skewed by plus and minus delta against the detector tail. Inside the dead zone of 2*deltaI/gm both comparators rest against a rail and the push-pull boost pair is off, so the buffer idles near 250 uA. Outside it the boost pair carries the load current, so a 2 V step into a panel line settles in well under 1.5 us.
+arnica-slew is a gamma reference buffer for the lower half of an LCD gamma ladder (taps of 0.5 to 2.5 V), for a display power-management chip on SKY130 with g5v0d10v5 devices only. A PMOS-input two-stage Miller amplifier sets the accuracy. Beside it, a diode-loaded PMOS detector pair watches the same two inputs and feeds two current comparators whose PMOS mirrors are skewed by plus and minus delta against the detector tail. Inside the dead zone of 2*deltaI/gm both comparators rest, each held by a clamp a few hundred mV short of its boost device's conduction, and the push-pull boost pair is off, so the buffer idles near 270 uA. Outside it the boost pair carries the load current, so a 2 V step into a panel line settles in well under 1.5 us.
 
 ```
-             +----------+  vbp, en_n
+             +----------+  vbp, en_n; vbp and vbn also feed the boost's clamps
  ibias ----->|  bias    |--------------+---------------------+
  en -------->|          |              |                     |
              +----------+              v                     v
@@ -35,28 +35,38 @@ The four leaf cells are xschem schematics in cells/. The top level, `arnica_slew
 
 ## Results
 
-doc/datasheet.md gives every figure with its view and its run, the curves, the model's parameters and sweep, the planted faults, and what was run and what was not. The main figures, all from runs of 2026-12-23 at the five locked corners (tt, ss_cold, ss_hot, ff_cold, ff_hot):
+doc/datasheet.md gives every figure with its view and its run, the curves, the model's parameters, the planted faults, and what was run and what was not. The main figures, all from runs of 2026-12-23 at the five locked corners (tt, ss_cold, ss_hot, ff_cold, ff_hot):
 
 | Specification row | Limit | View, run | Typical (tt) | Worst | Where |
 |---|---|---|---|---|---|
-| Settling of a 0.5 to 2.5 V rising step, 5 mV | at most 1.5 us | extracted leaves, leaves | 0.817 us | 0.991 us | ss_hot |
-| Settling of the falling step, 5 mV | at most 1.5 us | extracted leaves, leaves | 0.693 us | 0.864 us | ss_hot |
+| Settling of a 0.5 to 2.5 V rising step, 5 mV | at most 1.5 us | extracted leaves, leaves | 0.829 us | 1.074 us | ss_hot |
+| Settling of the falling step, 5 mV | at most 1.5 us | extracted leaves, leaves | 0.621 us | 0.799 us | ss_hot |
 | Output error, mean plus and minus 3 sigma, 30 samples | within 8 mV | extracted leaves, leaves | -3.96 to +1.75 mV | -3.96 mV | vin = 0.5 V |
-| Boost current at rest, 20 samples at each input | at most 10 uA | extracted leaves, leaves | | 0.055 uA | ff_hot |
-| Phase margin, full load | at least 50 deg | extracted leaves, leaves | 65.2 deg | 57.0 deg | ff_hot |
-| Phase margin, 10 pF alone | at least 50 deg | extracted leaves, leaves | 84.6 deg | 77.4 deg | ff_hot |
-| Supply charge of a rising step above quiescent | at most 330 pC | extracted leaves, leaves | 152 pC | 168 pC | ss_hot |
-| Quiescent supply current, reference included | at most 500 uA, at tt | extracted leaves, leaves | 259 to 266 uA | 266 uA | vin = 0.5 V |
-| Model against transistors on settling time | at most 15% | model and extracted leaves, model run | 10.42% | 15.56% | ff_hot; open |
-| Dead zone over 2*deltaI/gm | 0.8 to 1.2 | extracted leaves, leaves | 1.003 to 1.007 | 0.994, 1.008 | ff_hot, ss_cold |
-| Track staircase, error 1.5 us after each edge | at most 5 mV | extracted leaves, leaves | 1.46 mV | 2.13 mV | ff_hot |
-| Start-up from the enable pin | at most 5 us | extracted leaves, leaves | 2.29 us | 2.53 us | ss_hot |
+| Boost current at rest, 20 samples at each input | at most 10 uA | extracted leaves, leaves | | 0.141 uA | ff_cold |
+| Phase margin, full load | at least 50 deg | extracted leaves, leaves | 66.8 deg | 58.4 deg | ff_hot |
+| Phase margin, 10 pF alone | at least 50 deg | extracted leaves, leaves | 87.4 deg | 80.1 deg | ff_hot |
+| Supply charge of a rising step above quiescent | at most 330 pC | extracted leaves, leaves | 178 pC | 232 pC | ss_cold |
+| Quiescent supply current, reference included | at most 500 uA, at tt | extracted leaves, leaves | 263 to 270 uA | 270 uA | vin = 0.5 V |
+| Model against transistors on settling time | at most 15% | model and extracted leaves, model run | 10.39% | 15.55% | ff_hot |
+| Dead zone over 2*deltaI/gm | 0.8 to 1.2 | extracted leaves, leaves | 1.003 to 1.006 | 0.993, 1.007 | ff_hot, ss_hot |
+| Track staircase, error 1.5 us after each edge | at most 5 mV | extracted leaves, leaves | 1.46 mV | 2.12 mV | ff_hot |
+| Start-up from the enable pin | at most 5 us | extracted leaves, leaves | 2.35 us | 2.66 us | ss_hot |
 
-The leaves run is `signoff sim signoff/arnica_slew.toml` with every transistor bench, the whole run the same on the flat extraction of the drawn buffer (signoff/arnica_slew_drawn.toml), which agrees with the leaves within 0.01 us on settling and 0.1 degree on the margins, and the model run `signoff sim signoff/arnica_slew.toml model`. Every row of the specification is met except the model's settling at ff_hot, and so are both settling stretch rows and the 5 mV error stretch row. Neither step overshoots by more than 6.6 mV. The model's loop follows the transistors' within 1.9% on unity-gain frequency and 1.6 degrees on margin at every corner and load, and its stretch goal of 5% on settling is met at ss_cold. Two planted circuit faults, one of them aimed at two rows, and one layout fault are caught (the datasheet lists them).
+| Project row | Bound | View, run | Typical (tt) | Worst | Where |
+|---|---|---|---|---|---|
+| Supply rejection at the pin, vdd and vdd_boost together, 100 kHz | at least 70 dB | extracted leaves, leaves | 80.9 dB | 77.7 dB | ff_hot, vin = 0.5 V |
+| The same at 1 MHz | at least 45 dB (stretch 50) | extracted leaves, leaves | 52.6 dB | 49.7 dB | ss_hot, vin = 0.5 V |
+| Edge to 20 uA of boost, rise | at most 40 ns | extracted leaves, leaves | 27.8 ns | 36.3 ns | ss_hot |
+| Edge to 20 uA of boost, fall | at most 40 ns | extracted leaves, leaves | 39.3 ns | 46.6 ns | ss_hot |
+| Second-stage gate's lowest over its off level | at least 0 mV | extracted leaves, leaves | -143.6 mV | -215.0 mV | ss_cold |
+| Charge share of 10 pF at 0 V onto the line, back within 5 mV | at most 0.5 us | extracted leaves, leaves | 0.457 us | 0.681 us | ff_hot, vin = 2.5 V |
+| Boost current at rest, every one of 20 samples | at most 0.2 uA | extracted leaves, leaves | 0.057 uA | 0.141 uA | ff_cold |
 
-Four items stand open in signoff/pending. The model settles the 2 V fall 15.56% early at ff_hot, where the transistors undershoot past the 5 mV band and the model does not, and one small step 37% early at ff_cold, where the transistors overshoot just past the band and the model just short of it. The second-stage gate dips below the stage's off level for the first 80 ns of the rising step at every corner, and the boost starts later than 40 ns on some edges.
+The leaves run is `signoff sim signoff/arnica_slew.toml` with every transistor bench, the whole run the same on the flat extraction of the drawn buffer (signoff/arnica_slew_drawn.toml), and the model run `signoff sim signoff/arnica_slew.toml model`. Every row of the specification on the transistors is met. The rise at ss_hot misses the 1.0 us stretch (1.074 us), and the model misses its 15% on settling at ff_hot, where the transistors' fall undershoots 10.5 mV, just past the 5 mV band. Three planted circuit faults, one of them aimed at two rows, and one layout fault are caught (the datasheet lists them).
 
-What was not run: no electromigration, antenna, noise or supply-rejection check, and no resistance extraction. The model was compared with the transistors on the 2 V step, two small steps and the loop at every corner, and the sweep's other steps are the model's alone.
+Five items stand open in signoff/pending: the model's settling at ff_hot and its small steps at ff_cold; the boost's start on the fall at ss_hot and ff_hot; the second-stage gate, which still falls below its off level on the rise at every corner; and the recovery from a column driver's charge share at a 2.5 V tap at ss_hot and ff_hot.
+
+What was not run: no electromigration, antenna or noise check, no resistance extraction, and no ripple on vdd_boost alone. The model was compared with the transistors on the 2 V step, two small steps and the loop at every corner; `make sweep` and `make crossings` were not rerun on the current design, so runs/model_sweep.csv and doc/crossings.md come from the design before the tap and start changes.
 
 ## Use
 

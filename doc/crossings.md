@@ -2,6 +2,8 @@
 
 CI signs off arnica-slew at the five locked corners: tt, ss_cold, ss_hot, ff_cold and ff_hot. The specification's ranges of process, supply, temperature and passives also allow the four crossings below, which CI does not run. They are run by hand with `make crossings` (configuration signoff/crossings/arnica_slew_crossings.toml). Its rows are there to read and gate nothing.
 
+The figures below were made before the detector pair went to 20/2, its mirrors to 7.5/6 and the clamps were added to the boost cell, and were not rerun on the current design.
+
 | Crossing | Process | Supply | Temperature | Passives (R and C) |
 |---|---|---|---|---|
 | sf_cold | sf: fast NMOS, slow PMOS (see below) | 4.5 V | -40 C | high |
