@@ -62,9 +62,9 @@ doc/datasheet.md gives every figure with its view and its run, the curves, the m
 | Charge share of 10 pF at 0 V onto the line, back within 5 mV | at most 0.5 us | extracted leaves, leaves | 0.457 us | 0.681 us | ff_hot, vin = 2.5 V |
 | Boost current at rest, every one of 20 samples | at most 0.2 uA | extracted leaves, leaves | 0.057 uA | 0.141 uA | ff_cold |
 
-The leaves run is `signoff sim signoff/arnica_slew.toml` with every transistor bench, the whole run the same on the flat extraction of the drawn buffer (signoff/arnica_slew_drawn.toml), and the model run `signoff sim signoff/arnica_slew.toml model`. Every row of the specification on the transistors is met. The rise at ss_hot misses the 1.0 us stretch (1.074 us), and the model misses its 15% on settling at ff_hot, where the transistors' fall undershoots 10.5 mV, just past the 5 mV band. Three planted circuit faults, one of them aimed at two rows, and one layout fault are caught (the datasheet lists them).
+The leaves run is `signoff sim signoff/arnica_slew.toml` with every transistor bench, the whole run the same on the flat extraction of the drawn buffer (signoff/arnica_slew_drawn.toml), and the model run `signoff sim signoff/arnica_slew.toml model`. Every row of the specification on the transistors is met. The rise at ss_hot misses the 1.0 us stretch (1.074 us), and the model misses its 15% on settling at ff_hot, where the transistors' fall undershoots 10.5 mV, just past the 5 mV band. Three planted circuit faults and one layout fault are caught. The Cc fault's second aim, at the model's settling row, cannot be judged while that row fails without it, and stands open (the datasheet lists them).
 
-Five items stand open in signoff/pending: the model's settling at ff_hot and its small steps at ff_cold; the boost's start on the fall at ss_hot and ff_hot; the second-stage gate, which still falls below its off level on the rise at every corner; and the recovery from a column driver's charge share at a 2.5 V tap at ss_hot and ff_hot.
+Six items stand open in signoff/pending: the model's settling at ff_hot and its small steps at ff_cold, and with them the Cc fault aimed at the model; the boost's start on the fall at ss_hot and ff_hot; the second-stage gate, which still falls below its off level on the rise at every corner; and the recovery from a column driver's charge share at a 2.5 V tap at ss_hot and ff_hot.
 
 What was not run: no electromigration, antenna or noise check, no resistance extraction, and no ripple on vdd_boost alone. The model was compared with the transistors on the 2 V step, two small steps and the loop at every corner; `make sweep` and `make crossings` were not rerun on the current design, so runs/model_sweep.csv and doc/crossings.md come from the design before the tap and start changes.
 

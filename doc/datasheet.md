@@ -170,7 +170,7 @@ Schematic figures are from `signoff sim signoff/arnica_slew.toml settle --schema
 | fault_unit_miswired | one M10 unit of the skewed row wired to pull_down in the layout | the detector's LVS, on the device sizes |
 | fault_clamp_up_open | the pull-up clamp's source wired to its own drain in the schematic and the layout | boost_start_rise: 48 to 64 ns at the five corners, against 18.7 to 36.3 ns without it |
 | fault_cc_half_open | two of Cc's four MIM units with their top plates on out, in the schematic and the layout | phase_margin_full: 43.6, 51.9, 45.8, 41.9 and 36.3 deg at tt, ss_cold, ss_hot, ff_cold and ff_hot, against 65.2, 74.1, 67.9, 63.0 and 57.0 without it |
-| fault_cc_half_open_model | the same slip | model_settling: 28.5% at ss_cold and 27.1% at ss_hot (3.8, 9.6 and 14.3% at tt, ff_cold and ff_hot) |
+| fault_cc_half_open_model | the same slip | model_settling, which already fails at ff_hot without the fault (15.55%), so signoff cannot judge it; open in signoff/pending. Before this design's changes it gave 28.5% at ss_cold and 27.1% at ss_hot |
 
 Floating top plates leave nodes that only capacitors touch, at which ngspice finds no operating point, so the Cc fault shorts the two units out instead. Its figures come from `signoff sim signoff/arnica_slew.toml model loop` on a copy with the fault's patch applied and its build run, on the extracted layout, 2026-12-23. The model reads Cc at the corner, so the half Cc moves the model's own figures: Cc falls from 4.7 to 5.9 pF to 2.3 to 2.9 pF, the gain-bandwidth from 1.45 to 2.40 MHz to 2.86 to 4.70 MHz and the linear slew from 4.1 to 5.6 V/us to 7.5 to 9.8 V/us. The transistors then ring with 36 to 52 degrees of margin, which the model's fitted slew drags do not follow at the slow corners.
 
