@@ -33,3 +33,7 @@ Attempt 2 is kept. The loop holds at every corner and the small steps within 5.7
 ## Quiescent balance
 
 At rest the pull-up clamp carries the excess of its comparator's source to vss and the pull-down clamp feeds its comparator's node from vdd, so the model's last element now takes off both sources in full with the pull-down clamp, 2 I_det + deltaI_up. With that, the model's elements drew 2.2 uA more than the whole quiescent deck at tt: its first stage draws its inp side from vdd beside the tail, half a tail more than the amplifier does, which the bias cell's 10.9 uA and the clamp cell's 2.4 uA no longer cover (per-cell supplies at tt on a scratch copy of the quiescent deck). The remainder was held at zero and the model drew 268.17 uA against 266.48 uA. It may now go below zero, and the model draws 266.00 uA at tt against 266.48 uA, 263.91 against 263.99 uA at ss_cold and 276.98 against 277.09 uA at ff_cold. At ss_hot and ff_hot it draws 1.3 and 1.6 uA less (258.06 against 259.33 uA, 258.27 against 259.86 uA). At tt the knee of the model's pull-down mirror, 0.4 V above vss, leaves about 0.5 uA of that comparator's current off the clamp; the rest of the shortfall at the hot corners was not traced.
+
+## model_settling at ff_hot after three attempts
+
+Attempts 2, 3 and 4 give 15.56, 20.31 and 20.41% at ff_hot, so the specification's 15% is missed there after three recorded attempts; the row stays in signoff/pending. The miss is a band crossing, not a waveform error: on the 2 V fall the transistors undershoot their final level by 10.5 mV and come back into the 5 mV band at 0.706 us, while the model undershoots by about 4 mV, never leaves the band and settles at 0.596 us. The transistors' undershoot comes from the second-stage gate staying 35 to 45 mV above rest for about 100 ns after the pull-down boost lets go, which none of the model's elements carries: attempts 3 and 4, which bring the model's gate and diodes closer to the transistors' at tt and ff_cold, move ff_hot the wrong way. The same undershoot appeared with the detector's mirrors at 7.5/6 (1.7 mV with 15/12), so a cure in the circuit, a smaller undershoot at ff_hot, would also meet this row; neither was found in this work.
