@@ -1,28 +1,5 @@
-* rest: boost supply currents with the buffer settled at the tap voltage
-.include ../spice/arnica_slew.spice
-.include buffer.inc
-ven en 0 {vdd}
-vin source 0 {vin}
+* rest: boost supply currents with the buffer settled at the tap
+.include lower.inc
 xdut vdd 0 vdd_boost vss_boost ibias en inp out out arnica_slew
-.include full_load.inc
-
-.control
-* The run starts from the operating point at {vin}, and 10 us lets any slow
-* tail die away before the last 2 us are read.
-save v(out) v(inp) i(vboost) i(vboost_return)
-tran 10n 10u 0 10n
-
-let boost_up = -i(vboost)
-let boost_down = i(vboost_return)
-let error = v(out) - v(inp)
-meas tran up_max max boost_up from=8u to=10u
-meas tran down_max max boost_down from=8u to=10u
-meas tran error_avg avg error from=8u to=10u
-
-let boost_up_ua = up_max * 1e6
-let boost_down_ua = down_max * 1e6
-let boost_ua = max(up_max, down_max) * 1e6
-let rest_error_mv = error_avg * 1000
-print boost_ua boost_up_ua boost_down_ua rest_error_mv
-.endc
+.include body/rest.inc
 .end

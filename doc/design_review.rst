@@ -212,7 +212,7 @@ Review of the plan for the tap and the start
    * - T3
      - The second-stage gate also falls late in the rise, while the boost sags through the slew.
      - The sag was measured: vbp rises about 10 mV as out climbs, through the class-A device's gate-drain overlap, and the detector tail, M10 and the class-A current fall together by 5 to 7%. 400 um2 more decoupling on vbp changed nothing at ff_hot; no other cure was built. The settle bench prints the holding current.
-     - rise_hold_ma, leaves run: 0.555 to 0.640 mA from 80 ns after the edge to the hand-over, against about 0.64 mA asked at the low-Cc corners. second_stage_gate, open.
+     - hold_ma (on the rise), leaves run: 0.555 to 0.640 mA from 80 ns after the edge to the hand-over, against about 0.64 mA asked at the low-Cc corners. second_stage_gate, open.
    * - T4
      - The charge share's dip stays near the dead zone, so the linear loop recovers it.
      - The bench dips the pin by 168 to 175 mV at a 2.5 V tap, well past the dead zone, and the integrator's recovery through Cc overshoots by up to 70 mV (doc/failures/charge-share-recovery.md).

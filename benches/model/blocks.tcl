@@ -748,7 +748,10 @@ proc loop {name circuit} {
 .control
 echo init \$num_threads \$ngbehavior
 .endc
-.include $root/benches/loop.inc
+.param vin=2.5
+xfull vdd 0 vdd_boost vss_boost ibias en inp fb_full out_full arnica_slew
+xpin vdd 0 vdd_boost vss_boost ibias_pin en inp fb_pin out_pin arnica_slew
+.include $root/benches/body/loop.inc
 .control
 let full_db = db(-v(out_full) / v(fb_full))
 let full_deg = cph(-v(out_full) / v(fb_full)) * 180 / pi
