@@ -1,6 +1,9 @@
 # arnica-slew build
 CELLS := bias amplifier detector boost
+# the upper half's own leaves; it shares bias and boost with the lower half
+UPPER_CELLS := amplifier_upper detector_upper
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+UPPER_NETLISTS := $(UPPER_CELLS:%=build/netlist/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 DRAWN := bias amplifier detector boost
 LAYOUTS := $(DRAWN:%=build/gds/%.gds)
@@ -13,7 +16,7 @@ all: netlists layout model
 install:
 	bash tools/install.sh
 
-netlists: $(NETLISTS) build/netlist/arnica_slew.spice
+netlists: $(NETLISTS) $(UPPER_NETLISTS) build/netlist/arnica_slew.spice
 
 # xschem wants a ~/.xschem folder, which a clean home lacks
 build/netlist/%.spice: cells/%.sch xschemrc
@@ -58,6 +61,7 @@ wire-loads: netlists layout
 
 sim: install netlists layout
 	signoff sim signoff/arnica_slew.toml settle track --corner tt
+	signoff sim signoff/arnica_slew_upper.toml settle track --corner tt
 
 # the release bars once signoff/pending lists no row, as in .ci/run
 signoff: netlists layout model
@@ -68,8 +72,10 @@ signoff: netlists layout model
 	done
 
 # corner crossings that CI does not run, recorded in doc/crossings.md
+UPPER_CROSSINGS := sf_cold,fs_hot,tt_passives_high,tt_passives_low
 crossings: install netlists layout
 	signoff sim signoff/crossings/arnica_slew_crossings.toml settle loop charge track track_pin startup deadzone rest offset --out build/signoff/crossings
+	signoff sim signoff/crossings/arnica_slew_upper_crossings.toml settle loop charge track track_pin startup deadzone rest offset quiescent --corner $(UPPER_CROSSINGS) --out build/signoff/crossings-upper
 
 # the datasheet's curves and the leaf schematics in doc/plots; at most three ngspice run at once
 PLOTS := signoff/plots/arnica_slew_plots.toml
