@@ -221,3 +221,33 @@ Review of the plan for the tap and the start
      - A clamp referred to vss or vbn with boost at rest passes vdd's ripple to the pin.
      - Each clamp's reference stack hangs from the rail of its own side (vdd for the pull-up, vss for the pull-down), and the boost at rest is held to 0.2 uA. The stacks draw from vdd and vss rather than the boost supplies, so that the boost supplies carry only the boost devices' current; ripple on vdd_boost alone was not simulated.
      - boost_at_rest_samples: at most 0.141 uA. supply rows, with vdd and vdd_boost driven together.
+
+Review of the upper half's plan
+-------------------------------
+
+Figures named upper run come from ``signoff run signoff/arnica_slew_upper.toml`` on the schematic at the five corners, 2026-12-24, as the datasheet's section on the upper half lists them. E1 is not a reviewer's case: the project's own first run of the upper half found it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 30 32
+
+   * - ID
+     - Failing case
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - U2
+     - In detector_upper the PMOS mirrors sit far from the diode's drain voltage, so the pull-down comparator sources 4 to 6% more than planned and its half-width shrinks by a quarter.
+     - The skew is asymmetric: M12 is I/2 - 6 units and M10 I/2 + 7 units of 0.5/8, on a tail of 48 such units (doc/failures/detector-upper-first-cut.md).
+     - dead_zone, upper run: 1.004 to 1.011, half-widths 48.6 to 51.5 mV at tt on both sides. clearance_up and clearance_down: at least 29.4 and 27.8 mV at mean minus 3 sigma (ff_cold).
+   * - U3
+     - The NMOS detector's higher gm raises the boost loop's gain with 10 pF alone, the range judged marginal in the lower half.
+     - Watched by its row. The detector's pair is 10/2 a side with diodes of 11/4, which keeps its gm near the lower detector's.
+     - function_pin, upper run: 0.36 to 0.64 mV at every corner, 0.51 mV at ff_cold.
+   * - U4
+     - On the step towards vdd the class-A sink keeps its current, so the step's supply charge is about 230 to 290 pC against 330.
+     - Noted in the budget.
+     - step_charge, upper run: 237 to 251 pC.
+   * - E1
+     - With Cc from the PMOS second stage's gate to out, 1 V of ripple on vdd reached the pin at -23.3 to -29.3 dB at 100 kHz and -4.8 to -9.3 dB at 1 MHz: above the dominant pole Cc holds the gate to out, and vdd's ripple stands across the stage's source and gate.
+     - Cc is fed back into the gate node through an NMOS common-gate current buffer whose low-impedance node is held against vss, with a replica that returns the buffer's current and a damped network on the gate (doc/failures/upper-supply-rejection.md). A PMOS common gate biased from vdd gave no gain.
+     - supply_rejection_100k and supply_rejection_1m, upper run: 72.3 to 84.3 dB and 47.2 to 58.8 dB. The balance it rests on is to be checked again on the extracted layout.

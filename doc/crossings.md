@@ -2,7 +2,7 @@
 
 CI signs off arnica-slew at the five locked corners: tt, ss_cold, ss_hot, ff_cold and ff_hot. The specification's ranges of process, supply, temperature and passives also allow the four crossings below, which CI does not run. They are run by hand with `make crossings` (configuration signoff/crossings/arnica_slew_crossings.toml). Its rows are there to read and gate nothing.
 
-The figures below were made before the detector pair went to 20/2, its mirrors to 7.5/6 and the clamps were added to the boost cell, and were not rerun on the current design.
+The lower half's figures below were made before the detector pair went to 20/2, its mirrors to 7.5/6 and the clamps were added to the boost cell, and were not rerun on the current design. The upper half's crossings, at the end, were run on its current schematic.
 
 | Crossing | Process | Supply | Temperature | Passives (R and C) |
 |---|---|---|---|---|
@@ -71,3 +71,31 @@ Not run at the crossings:
 - mismatch at tt_passives_high and tt_passives_low;
 - mismatch on the settle and boost-at-rest rows;
 - the stretch rows as rows.
+
+## Upper half, run of 2026-12-24
+
+The upper half's configuration has its own crossings file, signoff/crossings/arnica_slew_upper_crossings.toml, which takes every bench and row of signoff/arnica_slew_upper.toml and adds the same four crossings. Every figure below comes from one run of its command in `make crossings`, run alone on 2026-12-24: `signoff sim signoff/crossings/arnica_slew_upper_crossings.toml settle loop charge track track_pin startup deadzone rest offset quiescent supply --corner sf_cold,fs_hot,tt_passives_high,tt_passives_low`. It simulates the schematic, as the upper half's configuration does, and took 95 s on eight cores. The error, clearance and boost rows ran with their mismatch samples at all four crossings. Taps are named by their depth below vdd. The column "Locked five, worst" comes from the upper run of the datasheet.
+
+| Row | sf_cold | fs_hot | tt_passives_high | tt_passives_low | Locked five, worst | Bound |
+|---|---|---|---|---|---|---|
+| settle rise (us) | 0.733 | 0.885 | 0.796 | 0.831 | 0.901 (ff_hot) | at most 1.5 (stretch 1.0) |
+| settle fall (us) | 0.569 | 0.697 | 0.596 | 0.665 | 0.714 (ff_hot) | at most 1.5 (stretch 1.0) |
+| overshoot, rising edge (mV) | 4.74 | 5.41 | 4.24 | 5.95 | 6.46 (ff_cold) | at most 20 |
+| overshoot, falling edge (mV) | 4.07 | 6.42 | 4.00 | **25.0** | 11.41 (ff_cold) | at most 20 |
+| phase margin, full load, lowest of three taps (deg) | 88.7 | 78.7 | 87.5 | 79.3 | 78.4 (ff_hot) | at least 50 |
+| phase margin, 10 pF alone (deg) | 109.5 | 106.9 | 112.6 | 104.7 | 101.9 (ff_cold) | at least 50 |
+| step charge (pC) | 243 | 247 | 245 | 242 | 251 (ff_cold) | at most 330 |
+| error, mean plus and minus 3 sigma, three taps (mV) | -2.35 to 2.49 | -2.50 to 2.96 | -2.41 to 2.69 | -2.41 to 2.69 | -2.44 to 2.95 | within 8 (stretch 5) |
+| clearance up / down, least (mV) | 30.3 / 31.7 | 44.8 / 41.2 | 40.2 / 38.3 | 40.2 / 38.3 | 29.4 / 27.8 (ff_cold) | above 0 |
+| boost at rest, 20 samples (uA) | 0.026 | 0.039 | 0.024 | 0.024 | 0.082 (ff_hot) | at most 10 |
+| dead-zone ratio | 1.007 to 1.011 | 1.002 to 1.008 | 1.006 to 1.009 | 1.006 to 1.009 | 1.004 to 1.011 | 0.8 to 1.2 |
+| track, full load / 10 pF alone (mV) | 0.37 / 0.37 | 0.67 / 0.67 | 0.50 / 0.50 | 0.49 / 0.50 | 0.64 / 0.64 (ff_hot) | at most 5 |
+| start-up (us) | 1.63 | 1.83 | 1.81 | 1.74 | 2.03 (ss_hot) | at most 5 |
+| boost start, rise / fall (ns) | 24.7 / 19.8 | 32.3 / 24.4 | 29.5 / 23.0 | 29.6 / 23.0 | 35.9 / 27.4 (ss_hot) | at most 40 |
+| rejection at 100 kHz, lowest tap (dB) | 70.4 | **70.0** | 75.5 | 76.0 | 72.3 (ff_hot) | at least 70 |
+| rejection at 1 MHz, lowest tap (dB) | 50.5 | 47.8 | 49.6 | 49.9 | 47.2 (ss_hot) | at least 45 |
+| supply current at rest (uA) | 251 to 254 | 260 to 268 | 256 to 261 | 256 to 261 | 256 to 261 (tt) | at most 500, at tt only |
+
+One row misses at a crossing: the falling edge at tt_passives_low overshoots by 25.0 mV against 20. It settles all the same, in 0.665 us. The same deck, writing its waveforms, shows the mechanism of the lower half's rise: through the slew the second-stage gate stands 0.2 to 0.4 V past its off level (4.01 V), and it comes back only after the pull-down boost has let go, at 6.44 to 6.49 us, so the class-A sink carries out 25 mV past its level. Why the low passives make 25 mV of the 5.1 mV at tt was not found. A plain ngspice run of the same deck without signoff's initialisation file read 8.5 mV there, so the figure is sensitive to the simulator's settings as well; the run that counts is signoff's. The rejection at 100 kHz is 70.0 dB at fs_hot and 70.4 dB at sf_cold, both on the 70 dB line. That figure rests on a balance of the amplifier's gate-node capacitances, which both crossings move. Both are listed in signoff/pending under the upper half's own key.
+
+Not run at the crossings: the opposite pairings of supply and temperature, as for the lower half, and any extracted view, since the upper half is not drawn.

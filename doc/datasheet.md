@@ -1,6 +1,6 @@
 # arnica-slew datasheet
 
-arnica-slew is a gamma reference buffer for the lower half of an LCD gamma ladder. It takes one tap voltage of 0.5 to 2.5 V and drives a panel line (200 Ohm in series with 100 pF, plus 10 pF at the pin) on SKY130 with g5v0d10v5 devices only.
+arnica-slew is a gamma reference buffer for the lower half of an LCD gamma ladder. It takes one tap voltage of 0.5 to 2.5 V and drives a panel line (200 Ohm in series with 100 pF, plus 10 pF at the pin) on SKY130 with g5v0d10v5 devices only. Its companion for the upper half of the ladder, arnica_slew_upper, has a section of its own below (Upper half); every other section describes the lower half, arnica_slew.
 
 A PMOS-input two-stage Miller amplifier sets the accuracy and the small-signal settling. Beside it, a diode-loaded PMOS detector pair watches the same two inputs and feeds two current comparators, whose PMOS mirrors are skewed by plus and minus delta against the detector's tail. Inside the dead zone of 2*deltaI/gm (about plus and minus 50 mV) both comparators rest, each output held by a clamp a few hundred mV short of its boost device's conduction, and the push-pull boost pair is off, so the buffer idles on about 270 uA. Outside it the boost pair carries up to about half a milliampere into the line, so a 2 V step settles to 5 mV in under 1 us at every corner (the Results below give each figure with its run and view).
 
@@ -264,9 +264,55 @@ The model's loop is the transistors' within 1.9% on unity-gain frequency and 1.6
 
 The 250 mV steps run between 1.5 and 1.75 V and the 80 mV steps, just beyond the dead zone, between 1.5 and 1.58 V. The sweep's other steps are the model's alone, not a prediction checked on the transistors.
 
+## Upper half: arnica_slew_upper
+
+arnica_slew_upper buffers the upper half of the ladder: taps from vdd - 2.5 to vdd - 0.5 V, that is 2.0 to 4.0 V at 4.5 V and 3.0 to 5.0 V at 5.5 V. Its top level, spice/arnica_slew_upper.spice, has the lower half's ports in the same order and the same load. It shares the bias and boost cells with the lower half, and its own two leaves mirror the lower half's:
+
+| Cell | Contents | Ports |
+|---|---|---|
+| bias | shared; the upper half's tails and class-A sink mirror from vbn | vdd vss ibias en vbp vbn en_n |
+| amplifier_upper | NMOS pair 51/14 on a 23/8 tail, PMOS mirror 60/12, PMOS second stage 30/0.5 with a 140/8 NMOS class-A sink (150 uA); Cc (four 25 x 25 um MIM units) fed back into the gate node through an NMOS common-gate current buffer with a replica, and a 30 kOhm res_high_po with 0.3 pF to vdd that damps the buffer's inner loop | vdd vss inp fb out vbn en |
+| detector_upper | NMOS pair 10/2 on a 23 uA tail of 48 units of 0.5/8, PMOS diodes and mirrors 11/4, M12 18 units (I/2 - 6) on pull_up_n and M10 31 units (I/2 + 7) on pull_down, output diodes and disable switches | vdd vss inp fb vbn en en_n pull_up_n pull_down |
+| boost | shared, with its clamps | vdd_boost vss_boost vss pull_up_n pull_down out vdd vbn vbp |
+
+| Cell | Schematic |
+|---|---|
+| amplifier_upper | ![amplifier_upper](plots/amplifier_upper.png) |
+| detector_upper | ![detector_upper](plots/detector_upper.png) |
+
+The skew is asymmetric, as the review of the plan asked: the pull-down comparator's PMOS mirror M11 rests near vdd - 0.6 V from its drain and sources a few percent more than the diode, and M10 sinks less than its share near vss, so that side takes one unit more. The amplifier does not use the plain Miller capacitor of the lower half. With Cc from the PMOS second stage's gate to out, the gate stays with out above the dominant pole, vdd's ripple stands across the stage's source and gate, and the supply bench read 23.3 to 29.3 dB at 100 kHz and 4.8 to 9.3 dB at 1 MHz (doc/failures/upper-supply-rejection.md). Fed back through the NMOS current buffer, whose low-impedance node is held against vss, Cc no longer holds the gate, which follows vdd through the stage's own gate capacitance.
+
+Every figure below is from the schematic (the leaves' netlists with the wire loads of spice/arnica_slew_upper.spice, estimated from the lower half's extraction), in one run of `signoff run signoff/arnica_slew_upper.toml` on 2026-12-24 (upper run), which ends in SIGNOFF PASS. Taps are named by their depth below vdd: 0.5, 1.5 and 2.5 V.
+
+| Row (schematic, upper run) | Bound | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| Rise, vdd - 2.5 to vdd - 0.5 V, to 5 mV | at most 1.5 us (stretch 1.0) | 0.885 us | 0.736 | 0.877 | 0.734 | 0.901 |
+| Fall, to 5 mV | at most 1.5 us (stretch 1.0) | 0.631 us | 0.571 | 0.635 | 0.548 | 0.714 |
+| Overshoot, rise / fall | at most 20 mV | 5.17 / 5.09 mV | 4.40 / 3.73 | 3.71 / 4.29 | 6.46 / 11.41 | 5.52 / 8.08 |
+| Second-stage gate's furthest excursion past its off level (printed, no row) | | 609 mV | 721 | 614 | 444 | 495 |
+| Error, mean plus and minus 3 sigma of 30 samples, three taps | within 8 mV (stretch 5) | -2.41 to 2.69 mV | -2.32 to 2.45 | -2.44 to 2.75 | -2.37 to 2.63 | -2.38 to 2.95 |
+| Clearance, pull-up / pull-down, mean minus 3 sigma | above 0 | 40.2 / 38.3 mV | 29.7 / 29.8 | 47.1 / 45.1 | 29.4 / 27.8 | 49.7 / 45.1 |
+| Boost at rest, every one of 20 samples, three taps | at most 10 uA | 0.024 uA | 0.017 | 0.043 | 0.032 | 0.082 |
+| Phase margin, full load, lowest tap of three | at least 50 deg | 83.4 deg | 88.5 | 83.6 | 81.6 | 78.4 |
+| Phase margin, 10 pF alone | at least 50 deg | 108.8 deg | 109.9 | 114.4 | 101.9 | 107.0 |
+| Supply charge of the rising step | at most 330 pC | 243 pC | 244 | 240 | 251 | 237 |
+| Dead zone over 2*deltaI/gm | 0.8 to 1.2 | 1.006 to 1.009 | 1.008 to 1.011 | 1.006 to 1.010 | 1.006 to 1.008 | 1.004 to 1.008 |
+| Dead-zone half-widths, both sides, three taps | | 48.6 to 51.5 mV | 39.4 to 43.7 | 55.6 to 60.1 | 37.7 to 40.1 | 55.6 to 61.4 |
+| Staircase, full load / 10 pF alone | at most 5 mV | 0.50 / 0.50 mV | 0.36 / 0.36 | 0.58 / 0.50 | 0.51 / 0.51 | 0.64 / 0.64 |
+| Start-up from the enable pin | at most 5 us | 1.77 us | 1.69 | 2.03 | 1.37 | 1.78 |
+| Edge to 20 uA of boost, rise / fall | at most 40 ns | 29.5 / 23.0 ns | 27.7 / 21.8 | 35.9 / 27.4 | 23.1 / 17.0 | 30.9 / 23.0 |
+| Rejection of vdd and vdd_boost at the pin, 100 kHz, lowest tap | at least 70 dB | 77.3 dB | 76.9 | 72.6 | 75.6 | 72.3 |
+| The same at 1 MHz | at least 45 dB | 49.8 dB | 52.1 | 47.2 | 53.2 | 47.5 |
+
+Quiescent current at tt is 256.4 to 261.1 uA over the three taps, against 500 uA; the 250 uA aim is missed. The planted fault fault_upper_skew_copied (M12 given M10's size) makes the pull-up boost draw 136 to 162 uA at rest, and the boost_at_rest_nominal row catches it. The upper half's 10 pF staircase, which the review asked to see settled at ff_cold, reads 0.51 mV there.
+
+Not built, and listed in signoff/pending: the two leaves' layouts, the drawn top with its flat extraction and whole-buffer rows, the model's rows for the upper half, and its layout fault. Not run: the charge-share bench (a column at 0 V onto an upper tap is not the upper half's case), mismatch on the supply, loop and settling rows, and ripple on vdd_boost alone. The rejection at 1 MHz misses the lower half's 50 dB aim at the top tap at tt, ss_hot and ff_hot (47.2 to 49.8 dB). It rests on a balance of the gate node's capacitances, which the layout's wiring will move. The gain margin with 10 pF alone is 6.2 to 9.7 dB, read from the loop decks of a run during the amplifier's design; no row holds it. At the corner crossing tt_passives_low the fall overshoots by 25.0 mV (doc/crossings.md).
+
 ## What was run and what was not
 
-Run, on 2026-12-23:
+Run, on 2026-12-24, for the upper half: every row of signoff/arnica_slew_upper.toml at its corners on the schematic (upper run), its planted fault, and the same benches at the four corner crossings (the upper half's command of `make crossings`, run alone).
+
+Run, on 2026-12-23, for the lower half:
 
 - Every row of the specification and every project row at its corners on the extracted leaves, with the mismatch samples that the rows name (leaves run), and the model bench (model run).
 - Settling, overshoot, settling over mismatch at ss_hot and ff_hot, both phase margins, step charge and quiescent current on the flat extraction of the whole buffer (whole run).
