@@ -21,7 +21,7 @@ A PMOS-input two-stage Miller amplifier sets the accuracy and the small-signal s
              +-------------------------+-------------------------------------------------+--> out
 ```
 
-The four leaf cells, as drawn in cells/ and exported by `make plots`:
+The lower half's four leaf cells, as drawn in cells/ and exported by `make schematics`:
 
 | Cell | Schematic |
 |---|---|
