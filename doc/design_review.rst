@@ -238,7 +238,7 @@ Figures named upper run come from ``signoff run signoff/arnica_slew_upper.toml``
    * - U2
      - In detector_upper the PMOS mirrors sit far from the diode's drain voltage, so the pull-down comparator sources 4 to 6% more than planned and its half-width shrinks by a quarter.
      - The skew is asymmetric: M12 is I/2 - 6 units and M10 I/2 + 7 units of 0.5/8, on a tail of 48 such units (doc/failures/detector-upper-first-cut.md).
-     - dead_zone, upper run: 1.004 to 1.011, half-widths 48.6 to 51.5 mV at tt on both sides. clearance_up and clearance_down: at least 29.4 and 27.8 mV at mean minus 3 sigma (ff_cold).
+     - dead_zone, upper run: 1.004 to 1.011, half-widths 48.6 to 51.5 mV at tt on both sides. clearance_up and clearance_down: at least 29.6 and 26.8 mV at mean minus 3 sigma (ff_cold).
    * - U3
      - The NMOS detector's higher gm raises the boost loop's gain with 10 pF alone, the range judged marginal in the lower half.
      - Watched by its row. The detector's pair is 10/2 a side with diodes of 11/4, which keeps its gm near the lower detector's.

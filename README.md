@@ -85,16 +85,16 @@ What was not run: no electromigration, antenna or noise check, no resistance ext
 
 ### Upper half (arnica_slew_upper)
 
-Every figure is from the schematic, in one run of `signoff run signoff/arnica_slew_upper.toml` on 2026-12-24 (upper run), at the same five corners, with the taps at vdd less 0.5, 1.5 and 2.5 V. The configuration ends in SIGNOFF PASS. Its rows are the project's own, at the specification's limits.
+Every figure is from the schematic, in the run of `signoff run signoff/arnica_slew_upper.toml` that .ci/run made on 2026-12-24 (upper run), at the same five corners, with the taps at vdd less 0.5, 1.5 and 2.5 V. The configuration ends in SIGNOFF PASS. Its rows are the project's own, at the specification's limits.
 
 | Row | Limit | View, run | Typical (tt) | Worst | Where |
 |---|---|---|---|---|---|
 | Settling of the vdd - 2.5 to vdd - 0.5 V rising step, 5 mV | at most 1.5 us (stretch 1.0) | schematic, upper | 0.885 us | 0.901 us | ff_hot |
 | Settling of the falling step, 5 mV | at most 1.5 us (stretch 1.0) | schematic, upper | 0.631 us | 0.714 us | ff_hot |
 | Overshoot, rise / fall | at most 20 mV | schematic, upper | 5.17 / 5.09 mV | 6.46 / 11.41 mV | ff_cold |
-| Output error, mean plus and minus 3 sigma, 30 samples, three taps, every corner | within 8 mV (stretch 5) | schematic, upper | -2.41 to +2.69 mV | +2.95 mV | ff_hot, vdd - 2.5 V |
-| Dead-zone clearance, pull-up / pull-down, mean minus 3 sigma | above 0 | schematic, upper | 40.2 / 38.3 mV | 29.4 / 27.8 mV | ff_cold |
-| Boost current at rest, 20 samples at each tap and corner | at most 10 uA | schematic, upper | 0.024 uA | 0.082 uA | ff_hot |
+| Output error, mean plus and minus 3 sigma, 30 samples, three taps, every corner | within 8 mV (stretch 5) | schematic, upper | -2.19 to +3.24 mV | +3.52 mV | ff_hot, vdd - 2.5 V |
+| Dead-zone clearance, pull-up / pull-down, mean minus 3 sigma | above 0 | schematic, upper | 40.3 / 37.3 mV | 29.6 / 26.8 mV | ff_cold |
+| Boost current at rest, 20 samples at each tap and corner | at most 10 uA | schematic, upper | 0.024 uA | 0.084 uA | ff_hot |
 | Phase margin, full load / 10 pF alone | at least 50 deg | schematic, upper | 83.4 / 108.8 deg | 78.4 / 101.9 deg | ff_hot / ff_cold |
 | Supply charge of the step towards vdd | at most 330 pC | schematic, upper | 243 pC | 251 pC | ff_cold |
 | Quiescent supply current, reference included | at most 500 uA, at tt (aim 250) | schematic, upper | 256 to 261 uA | 261 uA | vdd - 0.5 V |

@@ -74,7 +74,7 @@ Not run at the crossings:
 
 ## Upper half, run of 2026-12-24
 
-The upper half's configuration has its own crossings file, signoff/crossings/arnica_slew_upper_crossings.toml, which takes every bench and row of signoff/arnica_slew_upper.toml and adds the same four crossings. Every figure below comes from one run of its command in `make crossings`, run alone on 2026-12-24: `signoff sim signoff/crossings/arnica_slew_upper_crossings.toml settle loop charge track track_pin startup deadzone rest offset quiescent supply --corner sf_cold,fs_hot,tt_passives_high,tt_passives_low`. It simulates the schematic, as the upper half's configuration does, and took 95 s on eight cores. The error, clearance and boost rows ran with their mismatch samples at all four crossings. Taps are named by their depth below vdd. The column "Locked five, worst" comes from the upper run of the datasheet.
+The upper half's configuration has its own crossings file, signoff/crossings/arnica_slew_upper_crossings.toml, which takes every bench and row of signoff/arnica_slew_upper.toml and adds the same four crossings. Every figure below comes from one run of its command in `make crossings`, run alone on 2026-12-24: `signoff sim signoff/crossings/arnica_slew_upper_crossings.toml settle loop charge track track_pin startup deadzone rest offset quiescent supply --corner sf_cold,fs_hot,tt_passives_high,tt_passives_low`. It simulates the schematic, as the upper half's configuration does, and took 111 s on eight cores. The error, clearance and boost rows ran with their mismatch samples at all four crossings. Taps are named by their depth below vdd. The column "Locked five, worst" comes from the upper run of the datasheet.
 
 | Row | sf_cold | fs_hot | tt_passives_high | tt_passives_low | Locked five, worst | Bound |
 |---|---|---|---|---|---|---|
@@ -85,9 +85,9 @@ The upper half's configuration has its own crossings file, signoff/crossings/arn
 | phase margin, full load, lowest of three taps (deg) | 88.7 | 78.7 | 87.5 | 79.3 | 78.4 (ff_hot) | at least 50 |
 | phase margin, 10 pF alone (deg) | 109.5 | 106.9 | 112.6 | 104.7 | 101.9 (ff_cold) | at least 50 |
 | step charge (pC) | 243 | 247 | 245 | 242 | 251 (ff_cold) | at most 330 |
-| error, mean plus and minus 3 sigma, three taps (mV) | -2.35 to 2.49 | -2.50 to 2.96 | -2.41 to 2.69 | -2.41 to 2.69 | -2.44 to 2.95 | within 8 (stretch 5) |
-| clearance up / down, least (mV) | 30.3 / 31.7 | 44.8 / 41.2 | 40.2 / 38.3 | 40.2 / 38.3 | 29.4 / 27.8 (ff_cold) | above 0 |
-| boost at rest, 20 samples (uA) | 0.026 | 0.039 | 0.024 | 0.024 | 0.082 (ff_hot) | at most 10 |
+| error, mean plus and minus 3 sigma, three taps (mV) | -2.14 to 3.04 | -2.27 to 3.51 | -2.19 to 3.24 | -2.19 to 3.24 | -2.21 to 3.52 | within 8 (stretch 5) |
+| clearance up / down, least (mV) | 30.3 / 30.8 | 44.9 / 40.2 | 40.3 / 37.3 | 40.3 / 37.3 | 29.6 / 26.8 (ff_cold) | above 0 |
+| boost at rest, 20 samples (uA) | 0.024 | 0.040 | 0.024 | 0.024 | 0.084 (ff_hot) | at most 10 |
 | dead-zone ratio | 1.007 to 1.011 | 1.002 to 1.008 | 1.006 to 1.009 | 1.006 to 1.009 | 1.004 to 1.011 | 0.8 to 1.2 |
 | track, full load / 10 pF alone (mV) | 0.37 / 0.37 | 0.67 / 0.67 | 0.50 / 0.50 | 0.49 / 0.50 | 0.64 / 0.64 (ff_hot) | at most 5 |
 | start-up (us) | 1.63 | 1.83 | 1.81 | 1.74 | 2.03 (ss_hot) | at most 5 |

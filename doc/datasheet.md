@@ -282,7 +282,7 @@ arnica_slew_upper buffers the upper half of the ladder: taps from vdd - 2.5 to v
 
 The skew is asymmetric, as the review of the plan asked: the pull-down comparator's PMOS mirror M11 rests near vdd - 0.6 V from its drain and sources a few percent more than the diode, and M10 sinks less than its share near vss, so that side takes one unit more. The amplifier does not use the plain Miller capacitor of the lower half. With Cc from the PMOS second stage's gate to out, the gate stays with out above the dominant pole, vdd's ripple stands across the stage's source and gate, and the supply bench read 23.3 to 29.3 dB at 100 kHz and 4.8 to 9.3 dB at 1 MHz (doc/failures/upper-supply-rejection.md). Fed back through the NMOS current buffer, whose low-impedance node is held against vss, Cc no longer holds the gate, which follows vdd through the stage's own gate capacitance.
 
-Every figure below is from the schematic (the leaves' netlists with the wire loads of spice/arnica_slew_upper.spice, estimated from the lower half's extraction), in one run of `signoff run signoff/arnica_slew_upper.toml` on 2026-12-24 (upper run), which ends in SIGNOFF PASS. Taps are named by their depth below vdd: 0.5, 1.5 and 2.5 V.
+Every figure below is from the schematic (the leaves' netlists with the wire loads of spice/arnica_slew_upper.spice, estimated from the lower half's extraction), in the run of `signoff run signoff/arnica_slew_upper.toml` that .ci/run made on a clean clone, 2026-12-24 (upper run), which ends in SIGNOFF PASS. Taps are named by their depth below vdd: 0.5, 1.5 and 2.5 V.
 
 | Row (schematic, upper run) | Bound | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -290,9 +290,9 @@ Every figure below is from the schematic (the leaves' netlists with the wire loa
 | Fall, to 5 mV | at most 1.5 us (stretch 1.0) | 0.631 us | 0.571 | 0.635 | 0.548 | 0.714 |
 | Overshoot, rise / fall | at most 20 mV | 5.17 / 5.09 mV | 4.40 / 3.73 | 3.71 / 4.29 | 6.46 / 11.41 | 5.52 / 8.08 |
 | Second-stage gate's furthest excursion past its off level (printed, no row) | | 609 mV | 721 | 614 | 444 | 495 |
-| Error, mean plus and minus 3 sigma of 30 samples, three taps | within 8 mV (stretch 5) | -2.41 to 2.69 mV | -2.32 to 2.45 | -2.44 to 2.75 | -2.37 to 2.63 | -2.38 to 2.95 |
-| Clearance, pull-up / pull-down, mean minus 3 sigma | above 0 | 40.2 / 38.3 mV | 29.7 / 29.8 | 47.1 / 45.1 | 29.4 / 27.8 | 49.7 / 45.1 |
-| Boost at rest, every one of 20 samples, three taps | at most 10 uA | 0.024 uA | 0.017 | 0.043 | 0.032 | 0.082 |
+| Error, mean plus and minus 3 sigma of 30 samples, three taps | within 8 mV (stretch 5) | -2.19 to 3.24 mV | -2.08 to 2.95 | -2.21 to 3.29 | -2.16 to 3.18 | -2.16 to 3.52 |
+| Clearance, pull-up / pull-down, mean minus 3 sigma | above 0 | 40.3 / 37.3 mV | 29.9 / 28.8 | 47.2 / 44.1 | 29.6 / 26.8 | 49.8 / 44.1 |
+| Boost at rest, every one of 20 samples, three taps | at most 10 uA | 0.024 uA | 0.016 | 0.045 | 0.030 | 0.084 |
 | Phase margin, full load, lowest tap of three | at least 50 deg | 83.4 deg | 88.5 | 83.6 | 81.6 | 78.4 |
 | Phase margin, 10 pF alone | at least 50 deg | 108.8 deg | 109.9 | 114.4 | 101.9 | 107.0 |
 | Supply charge of the rising step | at most 330 pC | 243 pC | 244 | 240 | 251 | 237 |
