@@ -96,6 +96,6 @@ The upper half's configuration has its own crossings file, signoff/crossings/arn
 | rejection at 1 MHz, lowest tap (dB) | 50.5 | 47.8 | 49.6 | 49.9 | 47.2 (ss_hot) | at least 45 |
 | supply current at rest (uA) | 251 to 254 | 260 to 268 | 256 to 261 | 256 to 261 | 256 to 261 (tt) | at most 500, at tt only |
 
-One row misses at a crossing: the falling edge at tt_passives_low overshoots by 25.0 mV against 20. It settles all the same, in 0.665 us. The same deck, writing its waveforms, shows the mechanism of the lower half's rise: through the slew the second-stage gate stands 0.2 to 0.4 V past its off level (4.01 V), and it comes back only after the pull-down boost has let go, at 6.44 to 6.49 us, so the class-A sink carries out 25 mV past its level. Why the low passives make 25 mV of the 5.1 mV at tt was not found. A plain ngspice run of the same deck without signoff's initialisation file read 8.5 mV there, so the figure is sensitive to the simulator's settings as well; the run that counts is signoff's. The rejection at 100 kHz is 70.0 dB at fs_hot and 70.4 dB at sf_cold, both on the 70 dB line. That figure rests on a balance of the amplifier's gate-node capacitances, which both crossings move. Both are listed in signoff/pending under the upper half's own key.
+One row misses at a crossing: the falling edge at tt_passives_low overshoots by 25.0 mV against 20. It settles all the same, in 0.665 us. The same deck, writing its waveforms, shows the mechanism of the lower half's rise: through the slew the second-stage gate stands 0.2 to 0.4 V past its off level (4.01 V), and it comes back only after the pull-down boost has let go, at 6.44 to 6.49 us, so the class-A sink carries out 25 mV past its level. Why the low passives make 25 mV of the 5.1 mV at tt was not found. A plain ngspice run of the same deck without signoff's initialisation file read 8.5 mV there, so the figure is sensitive to the simulator's settings as well; the run that counts is signoff's. The rejection at 100 kHz is 70.0 dB at fs_hot and 70.4 dB at sf_cold, both on the 70 dB line. That figure rests on a balance of the amplifier's gate-node capacitances, which both crossings move. Both are listed in signoff/pending under the upper half's own key, and the overshoot has its note (doc/failures/upper-fall-overshoot-low-passives.md).
 
 Not run at the crossings: the opposite pairings of supply and temperature, as for the lower half, and any extracted view, since the upper half is not drawn.
