@@ -2,7 +2,9 @@
 
 arnica-slew is a gamma reference buffer for the lower half of an LCD gamma ladder. It takes one tap voltage of 0.5 to 2.5 V and drives a panel line (200 Ohm in series with 100 pF, plus 10 pF at the pin) on SKY130 with g5v0d10v5 devices only. Its companion for the upper half of the ladder, arnica_slew_upper, has a section of its own below (Upper half); every other section describes the lower half, arnica_slew.
 
-A PMOS-input two-stage Miller amplifier sets the accuracy and the small-signal settling. Beside it, a diode-loaded PMOS detector pair watches the same two inputs and feeds two current comparators, whose PMOS mirrors are skewed by plus and minus delta against the detector's tail. Inside the dead zone of 2*deltaI/gm (about plus and minus 50 mV) both comparators rest, each output held by a clamp a few hundred mV short of its boost device's conduction, and the push-pull boost pair is off, so the buffer idles on about 270 uA. Outside it the boost pair carries up to about half a milliampere into the line, so a 2 V step settles to 5 mV in under 1 us at every corner (the Results below give each figure with its run and view).
+A PMOS-input two-stage Miller amplifier sets the accuracy and the small-signal settling. Beside it, a diode-loaded PMOS detector pair watches the same two inputs and feeds two current comparators. Each sets a PMOS source, sized half the detector's tail plus or minus delta, against an NMOS mirror of the pair's fb-side diode. Inside the dead zone of 2*deltaI/gm (about plus and minus 50 mV at tt) both comparators rest, each output held by a clamp a few hundred mV short of its boost device's conduction, and the push-pull boost pair is off, so the buffer idles on about 270 uA. Outside it the boost pair carries up to about half a milliampere into the line, so a 2 V step settles to 5 mV in under 1 us at every corner (the Results below give each figure with its run and view).
+
+In 2*deltaI/gm, deltaI is each comparator's own imbalance as the deadzone bench takes it: with the inputs equal and the comparator's output held at its threshold voltage, the skewed device's current less that of its mirror of the fb-side diode; gm is the pair's, twice that imbalance's slope against inp minus fb. The mirror and the skewed device sit at different drain voltages, so deltaI, and with it each half-width, is not set by the sizes alone: the pull-up side is narrowest at the 2.5 V tap at ss_cold. Both halves' dead-zone rows use this deltaI; the upper half's half-widths are narrowest at ff_cold (its section below).
 
 ## Block diagram
 
@@ -214,7 +216,7 @@ model/arnica_slew.va has the ports of the buffer, so the same decks and the same
 - the first stage's mirror diode as a node with its conductance and capacitance, through which the fb side reaches the second-stage gate;
 - the second-stage gate with its capacitance to vss and to out, Cc in series with Rz to out, and the second stage, whose gate can drive it off against the class-A pull-up I2 and whose slope at rest is gm2;
 - out's own capacitance and conductance, and the inputs' capacitance beyond what the pair nodes give;
-- the detector pair, with its fb-side diode as a node that both comparators mirror; the pull-up comparator sinks that current from pull_up_n against I_det/2 + deltaI, the pull-down one the reverse at pull_down, and each output node charges until its diode takes the excess, with K times the diode current in the boost device;
+- the detector pair, with its fb-side diode as a node that both comparators mirror; the pull-up comparator sinks that current from pull_up_n against I_det/2 + deltaI, the pull-down one the reverse at pull_down, each deltaI taken from the measured half-widths as gm times the half-width over 2, and each output node charges until its diode takes the excess, with K times the diode current in the boost device;
 - each comparator output's clamp, a square law in how far the node has come within the clamp's level of its rail, held below its limiter's current, which at rest takes the comparator's excess and holds the node short of its diode;
 - the quiescent current, drawn from vdd.
 
@@ -306,7 +308,7 @@ Every figure below is from the schematic (the leaves' netlists with the wire loa
 
 Quiescent current at tt is 256.4 to 261.1 uA over the three taps, against 500 uA; the 250 uA aim is missed. The planted fault fault_upper_skew_copied (M12 given M10's size) makes the pull-up boost draw 136 to 162 uA at rest, and the boost_at_rest_nominal row catches it. The upper half's 10 pF staircase, which the review asked to see settled at ff_cold, reads 0.51 mV there.
 
-Not built, and listed in signoff/pending: the two leaves' layouts, the drawn top with its flat extraction and whole-buffer rows, the model's rows for the upper half, and its layout fault. Not run: the charge-share bench (a column at 0 V onto an upper tap is not the upper half's case), mismatch on the supply, loop and settling rows, and ripple on vdd_boost alone. The rejection at 1 MHz misses the lower half's 50 dB aim at the top tap at tt, ss_hot and ff_hot (47.2 to 49.8 dB). It rests on a balance of the gate node's capacitances, which the layout's wiring will move. The gain margin with 10 pF alone is 6.2 to 9.7 dB, read from the loop decks of a run during the amplifier's design; no row holds it. At the corner crossing tt_passives_low the fall overshoots by 25.0 mV (doc/crossings.md).
+Not built, and listed in signoff/pending: the two leaves' layouts, the drawn top with its flat extraction and whole-buffer rows, the model's rows for the upper half, and its layout fault. Not run: the charge-share bench (a column at 0 V onto an upper tap is not the upper half's case), mismatch on the supply, loop and settling rows, and ripple on vdd_boost alone. The rejection at 1 MHz misses the lower half's 50 dB aim at the top tap at tt, ss_hot and ff_hot (47.2 to 49.8 dB). It rests on a balance of the gate node's capacitances, which the layout's wiring will move. With 10 pF alone the gain margin is only a few dB, least at ff_hot; no row holds it, and no run of the project measures it. At the corner crossing tt_passives_low the fall overshoots by 25.0 mV (doc/crossings.md).
 
 ## What was run and what was not
 

@@ -18,4 +18,4 @@ The runs below are `signoff sim` runs of the project's benches on hand-edited ne
 
 ## Fix
 
-30 kOhm (res_high_po_0p69, L = 63) in series with 0.3 pF (MIM, 12 x 12) from the gate node to vdd. Near 40 MHz it makes the gate node resistive and damps that loop. It goes to vdd, so it asks nothing of the gate node while the gate follows vdd. The exception is the top tap, where M5 is near triode and the gate must move 5 to 10% more than vdd. The pair became 51/14 (the same area, 40% more gm). The clamp is 4/1. The balancing capacitor is 6 x 6. `signoff run signoff/arnica_slew_upper.toml -j 3` on the schematic now signs off. The supply rows read 72.3 to 84.3 dB at 100 kHz and 47.2 to 58.8 dB at 1 MHz, lowest at the top tap at ss_hot and ff_hot. The 10 pF loop keeps 6.2 to 9.7 dB of gain margin where its phase reaches -180 degrees, near 30 to 45 MHz (the same run's loop decks, read at 40 points a decade). The Miller capacitor gave about 13 dB at tt.
+30 kOhm (res_high_po_0p69, L = 63) in series with 0.3 pF (MIM, 12 x 12) from the gate node to vdd. Near 40 MHz it makes the gate node resistive and damps that loop. It goes to vdd, so it asks nothing of the gate node while the gate follows vdd. The exception is the top tap, where M5 is near triode and the gate must move 5 to 10% more than vdd. The pair became 51/14 (the same area, 40% more gm). The clamp is 4/1. The balancing capacitor is 6 x 6. `signoff run signoff/arnica_slew_upper.toml -j 3` on the schematic now signs off. The supply rows read 72.3 to 84.3 dB at 100 kHz and 47.2 to 58.8 dB at 1 MHz, lowest at the top tap at ss_hot and ff_hot. With 10 pF alone the loop's gain margin, where its phase reaches -180 degrees, is only a few dB, least at ff_hot; no row holds it, and no run of the project measures it.
