@@ -7,7 +7,7 @@ arnica-slew is a pair of gamma reference buffers for an LCD gamma ladder, for a 
 | `arnica_slew`, the lower half | 0.5 to 2.5 V | PMOS | schematic, layout and model; its rows run on the extracted layout |
 | `arnica_slew_upper`, the upper half | vdd - 2.5 to vdd - 0.5 V (2.0 to 4.0 V at 4.5 V, 3.0 to 5.0 V at 5.5 V) | NMOS | schematic; its layout and model come after the next review |
 
-In both, a two-stage Miller amplifier sets the accuracy. Beside it, a diode-loaded detector pair of the same type watches the same two inputs and feeds two current comparators. Each sets a source sized half the detector's tail plus or minus delta against a mirror of the pair's fb-side diode. Inside the dead zone of 2*deltaI/gm, where deltaI is each comparator's own imbalance at its threshold as the datasheet's overview defines it, both comparators rest, each held by a clamp a few hundred mV short of its boost device's conduction, and the push-pull boost pair is off, so the buffer idles on 263 to 270 uA (lower half, extracted leaves) or 256 to 261 uA (upper half, schematic) at tt, as the results below give them. Outside it the boost pair carries the load current, so a 2 V step into a panel line settles in well under 1.5 us. The upper half is the lower half's mirror image in its amplifier and detector (amplifier_upper and detector_upper), and shares the bias and boost cells and every bench with it.
+In both, a two-stage Miller amplifier sets the accuracy. Beside it, a diode-loaded detector pair of the same type watches the same two inputs and feeds two current comparators. Each sets a skewed device, sized half the detector's tail plus or minus delta, against a mirror of the pair's fb-side diode. Inside the dead zone of 2*deltaI/gm, where deltaI is each comparator's own imbalance at its threshold as the datasheet's overview defines it, both comparators rest, each held by a clamp a few hundred mV short of its boost device's conduction, and the push-pull boost pair is off, so the buffer idles on 263 to 270 uA (lower half, extracted leaves) or 256 to 261 uA (upper half, schematic) at tt, as the results below give them. Outside it the boost pair carries the load current, so a 2 V step into a panel line settles in well under 1.5 us. The upper half is the lower half's mirror image in its amplifier and detector (amplifier_upper and detector_upper), and shares the bias and boost cells and every bench with it.
 
 ```
              +----------+  lower half: vbp to the amplifier and detector, en_n

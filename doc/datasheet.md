@@ -2,7 +2,7 @@
 
 arnica-slew is a gamma reference buffer for the lower half of an LCD gamma ladder. It takes one tap voltage of 0.5 to 2.5 V and drives a panel line (200 Ohm in series with 100 pF, plus 10 pF at the pin) on SKY130 with g5v0d10v5 devices only. Its companion for the upper half of the ladder, arnica_slew_upper, has a section of its own below (Upper half); every other section describes the lower half, arnica_slew.
 
-A PMOS-input two-stage Miller amplifier sets the accuracy and the small-signal settling. Beside it, a diode-loaded PMOS detector pair watches the same two inputs and feeds two current comparators. Each sets a PMOS source, sized half the detector's tail plus or minus delta, against an NMOS mirror of the pair's fb-side diode. Inside the dead zone of 2*deltaI/gm (about plus and minus 50 mV at tt) both comparators rest, each output held by a clamp a few hundred mV short of its boost device's conduction, and the push-pull boost pair is off, so the buffer idles on about 270 uA. Outside it the boost pair carries up to about half a milliampere into the line, so a 2 V step settles to 5 mV in under 1 us at every corner (the Results below give each figure with its run and view).
+A PMOS-input two-stage Miller amplifier sets the accuracy and the small-signal settling. Beside it, a diode-loaded PMOS detector pair watches the same two inputs and feeds two current comparators. Each sets a PMOS source, sized half the detector's tail plus or minus delta, against an NMOS mirror of the pair's fb-side diode. Inside the dead zone of 2*deltaI/gm (about plus and minus 50 mV at tt, on the extracted leaves in the model run's table below) both comparators rest, each output held by a clamp a few hundred mV short of its boost device's conduction, and the push-pull boost pair is off, so the buffer idles on about 270 uA. Outside it the boost pair carries up to about half a milliampere into the line, so a 2 V step settles to 5 mV in under 1 us at every corner (the Results below give each figure with its run and view).
 
 In 2*deltaI/gm, deltaI is each comparator's own imbalance as the deadzone bench takes it: with the inputs equal and the comparator's output held at its threshold voltage, the skewed device's current less that of its mirror of the fb-side diode; gm is the pair's, twice that imbalance's slope against inp minus fb. The mirror and the skewed device sit at different drain voltages, so deltaI, and with it each half-width, is not set by the sizes alone: the pull-up side is narrowest at the 2.5 V tap at ss_cold. Both halves' dead-zone rows use this deltaI; the upper half's half-widths are narrowest at ff_cold (its section below).
 
